@@ -5,7 +5,7 @@ CONFIG := signoff/bulrail.toml
 BUILD := build
 TOOLS := ngspice iverilog vvp signoff $(PYTHON)
 
-.PHONY: all tools rtl generated decoder pytest signoff sim test clean
+.PHONY: all tools rtl generated layout decoder pytest signoff sim test clean
 
 all: rtl
 
@@ -14,8 +14,8 @@ tools:
 	@for tool in $(TOOLS); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "make: missing tool '$$tool'; install it (see README)" >&2; exit 1; }; \
 	done
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || { echo "make: missing Python package numpy or pytest; run: $(PYTHON) -m pip install numpy pytest" >&2; exit 1; }
-	@echo "tools: $(TOOLS), numpy, pytest found"
+	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || { echo "make: missing Python package numpy, pytest or klayout; run: $(PYTHON) -m pip install numpy pytest klayout" >&2; exit 1; }
+	@echo "tools: $(TOOLS), numpy, pytest, klayout found"
 
 # decoder compiled for ngspice's d_cosim (Icarus)
 rtl: $(BUILD)/rref_decoder.vvp
@@ -31,7 +31,12 @@ generated: | tools
 	diff -u benches/codes.sp $(BUILD)/generated/codes.sp
 	$(PYTHON) cells/rref.py --out $(BUILD)/generated/rref.spice
 	diff -u cells/rref.spice $(BUILD)/generated/rref.spice
-	@echo "generated: benches/codes.sp and cells/rref.spice match their generators"
+	diff -u cells/rref_taps.spice $(BUILD)/generated/rref_taps.spice
+	@echo "generated: benches/codes.sp, cells/rref.spice and cells/rref_taps.spice match their generators"
+
+# drawn leaf cells, into build/gds (never committed)
+layout: | tools
+	$(PYTHON) layout/rref.py --out $(BUILD)/gds
 
 # self-checking decoder testbench in Icarus
 decoder: | tools
@@ -44,7 +49,7 @@ pytest: | tools
 	$(PYTHON) -m pytest -q tests
 
 # sign-off of every configuration in signoff/
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
@@ -55,7 +60,7 @@ sim: rtl
 	signoff sim $(CONFIG) gm follower --corner tt
 	@cat build/signoff/bulrail.sim.gm+follower/spec/table.md 2>/dev/null || true
 
-test: tools rtl generated decoder pytest signoff
+test: tools rtl generated layout decoder pytest signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-COLUMNS = ("cm", "vid_hi", "vid_lo", "in_hi", "in_lo", "ip_hi", "ip_lo")
+COLUMNS = ("cm", "vid", "in", "ip", "iout")
 
 # a reversed pair gives a slope below this share of the largest gmT
 REVERSED_SHARE = 0.01
@@ -20,7 +20,7 @@ def read_table(path):
     """Read gm.dat as written by ngspice wrdata with wr_singlescale and wr_vecnames.
 
     wrdata always writes the plot's scale first, so with `setscale cm` the header is
-    "cm vid_hi ..."; naming cm again in the wrdata list repeats it, which is accepted
+    "cm vid ..."; naming cm again in the wrdata list repeats it, which is accepted
     when the copies agree. Returns a dict of float arrays by column name.
     """
     # open the file
@@ -76,10 +76,10 @@ def read_table(path):
         bad = int(np.argmax(steps <= 0)) + 1
         raise ValueError(f"{path}: cm not strictly increasing at data row {bad + 1} "
                          f"(cm = {table['cm'][bad]:g} after {table['cm'][bad - 1]:g})")
-    same = table["vid_hi"] == table["vid_lo"]
-    if np.any(same):
-        bad = int(np.argmax(same))
-        raise ValueError(f"{path}: vid_hi equals vid_lo at cm = {table['cm'][bad]:g}")
+    zero = table["vid"] == 0
+    if np.any(zero):
+        bad = int(np.argmax(zero))
+        raise ValueError(f"{path}: vid is zero at cm = {table['cm'][bad]:g}")
     return table
 
 
@@ -90,11 +90,11 @@ def transconductances(table, report=None):
     negative slope is noise of a pair that is off and is clipped to zero. If report is a
     dict, it receives the clipped counts as clipped_n and clipped_p.
     """
-    # take slopes from the two solves
+    # take small-signal slopes per volt of Vid
     cm = np.asarray(table["cm"], dtype=float)
-    step = np.asarray(table["vid_hi"], dtype=float) - np.asarray(table["vid_lo"], dtype=float)
-    gm_n = (np.asarray(table["in_hi"], dtype=float) - np.asarray(table["in_lo"], dtype=float)) / step
-    gm_p = -(np.asarray(table["ip_hi"], dtype=float) - np.asarray(table["ip_lo"], dtype=float)) / step
+    vid = np.asarray(table["vid"], dtype=float)
+    gm_n = np.asarray(table["in"], dtype=float) / vid
+    gm_p = -np.asarray(table["ip"], dtype=float) / vid
     gmt = gm_n + gm_p
 
     # reject a reversed pair
@@ -119,6 +119,22 @@ def transconductances(table, report=None):
         report["clipped_n"] = clipped_n
         report["clipped_p"] = clipped_p
     return cm, gm_n, gm_p, gm_n + gm_p
+
+
+def output_gm(table):
+    """Output transconductance in A/V: servo current into the output branch per volt of Vid."""
+    return np.asarray(table["iout"], dtype=float) / np.asarray(table["vid"], dtype=float)
+
+
+def loss_pct(cm, gout, gmt, low, high):
+    """Largest |1 - gout/gmT| in percent over cm in [low, high]; positive gout/gmT is required."""
+    inside = _window(cm, low, high)
+    ratio = np.asarray(gout, dtype=float)[inside] / np.asarray(gmt, dtype=float)[inside]
+    if np.any(ratio <= 0):
+        worst = float(np.asarray(cm, dtype=float)[inside][int(np.argmin(ratio))])
+        raise ValueError(f"output transconductance has the wrong sign at cm = {worst:g} V "
+                         "(servo reversed or output branch swapped)")
+    return float(np.max(np.abs(1.0 - ratio)) * 100.0)
 
 
 def _window(cm, low, high):
@@ -226,12 +242,16 @@ def main(argv=None):
         report = {}
         cm, gm_n, gm_p, gmt = transconductances(table, report)
         inside = _window(cm, low, high)
+        gout = output_gm(table)
         figures = [
             ("dev_pct", deviation_pct(cm, gmt, low, high)),
             ("overlap_mv", overlap_mv(cm, gm_n, gm_p, gmt)),
             ("gmt_mean_us", mean_gmt(cm, gmt, low, high) * 1e6),
             ("gmt_min_us", float(np.min(gmt[inside])) * 1e6),
             ("gmt_max_us", float(np.max(gmt[inside])) * 1e6),
+            ("gout_min_us", float(np.min(gout[inside])) * 1e6),
+            ("gout_max_us", float(np.max(gout[inside])) * 1e6),
+            ("loss_pct", loss_pct(cm, gout, gmt, low, high)),
         ]
     except ValueError as error:
         print(f"gmx: {error}", file=sys.stderr)

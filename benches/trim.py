@@ -16,6 +16,10 @@ TRIM_RANGE = 1
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 
+# a mean needs fewer common modes than a flatness figure
+MEAN_STEP = 0.1
+FLAT_STEP = 0.04
+
 
 def choose_code(measured_us, nominal_us=NOMINAL_US[TRIM_RANGE]):
     """The trim code that brings gmT measured at code 8 closest to its nominal."""
@@ -25,12 +29,18 @@ def choose_code(measured_us, nominal_us=NOMINAL_US[TRIM_RANGE]):
     return min(max(code, 0), TRIM_CODES - 1)
 
 
-def mean_gmt_us(head, rng, trim, label, vdd):
-    """Mean gmT over common mode from one gm sweep, in uA/V."""
-    _, folder = spicerun.run("gm.sp", {"rng": rng, "trim": trim, "cmstep": 0.1}, head, label)
+def sweep(head, rng, trim, label, vdd, step):
+    """One gm sweep: (mean gmT in uA/V, flatness in %) over 0.05 V to VDD-0.05 V."""
+    _, folder = spicerun.run("gm.sp", {"rng": rng, "trim": trim, "cmstep": step}, head, label)
     cm, gm_n, gm_p, gmt = gmx.transconductances(gmx.read_table(folder / "gm.dat"))
     (folder / "gm.dat").rename(folder / f"{label}.dat")
-    return gmx.mean_gmt(cm, gmt, 0.05, vdd - 0.05) * 1e6
+    low, high = 0.05, vdd - 0.05
+    return gmx.mean_gmt(cm, gmt, low, high) * 1e6, gmx.deviation_pct(cm, gmt, low, high)
+
+
+def mean_gmt_us(head, rng, trim, label, vdd):
+    """Mean gmT over common mode from one coarse gm sweep, in uA/V."""
+    return sweep(head, rng, trim, label, vdd, MEAN_STEP)[0]
 
 
 def trim(head):
@@ -46,13 +56,17 @@ def main():
     print(f"untrimmed_pct = {(measured / NOMINAL_US[TRIM_RANGE] - 1) * 100:.4f}")
     print(f"trim_code = {code}")
 
-    # check every range code with that one trim
+    # check every range code with that one trim, mean and flatness
     errors = []
+    flatness = []
     for rng, nominal in NOMINAL_US.items():
-        mean = mean_gmt_us(head, rng, code, f"range{rng}", TRIM_VDD)
+        mean, deviation = sweep(head, rng, code, f"range{rng}", TRIM_VDD, FLAT_STEP)
         errors.append((mean / nominal - 1) * 100)
+        flatness.append(deviation)
         print(f"trimmed_{int(nominal)}_pct = {errors[-1]:.4f}")
+        print(f"flat_{int(nominal)}_pct = {deviation:.4f}")
     print(f"err_pct = {max(abs(error) for error in errors):.4f}")
+    print(f"flat_pct = {max(flatness):.4f}")
 
 
 if __name__ == "__main__":

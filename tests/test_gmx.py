@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import gmx  # noqa: E402
 
-HEADER = "cm vid_hi vid_lo in_hi in_lo ip_hi ip_lo"
+HEADER = "cm vid in ip iout"
 
 # slope tolerance against the analytic pair
 TOLERANCE = 0.005
@@ -95,20 +95,17 @@ def write_table(path, columns, header=HEADER):
     return path
 
 
-def synthetic(cm, gm_n, gm_p, step=40e-6):
-    """Table whose slopes are gm_n and gm_p exactly, P columns in the probe sign."""
+def synthetic(cm, gm_n, gm_p, vid=0.5, share=1.0):
+    """Table whose slopes are gm_n and gm_p exactly, P column in the probe sign."""
     cm = np.asarray(cm, dtype=float)
-    half = step / 2
     gm_n = np.asarray(gm_n, dtype=float)
     gm_p = np.asarray(gm_p, dtype=float)
     return {
         "cm": cm,
-        "vid_hi": np.full_like(cm, half),
-        "vid_lo": np.full_like(cm, -half),
-        "in_hi": gm_n * half,
-        "in_lo": -gm_n * half,
-        "ip_hi": -gm_p * half,
-        "ip_lo": gm_p * half,
+        "vid": np.full_like(cm, vid),
+        "in": gm_n * vid,
+        "ip": -gm_p * vid,
+        "iout": share * (gm_n + gm_p) * vid,
     }
 
 
@@ -121,7 +118,7 @@ def test_wrdata_header_and_rows(tanh_table):
     lines = tanh_table.read_text().splitlines()
     assert lines[0].split() == HEADER.split()
     assert len(lines) == 92
-    assert all(len(line.split()) == 7 for line in lines[1:])
+    assert all(len(line.split()) == 5 for line in lines[1:])
 
 
 def test_tanh_pair_slopes_match(tanh_table):
@@ -130,10 +127,9 @@ def test_tanh_pair_slopes_match(tanh_table):
 
 
 def test_doubled_slope_is_detected(tanh_table):
-    for prefix in ("in", "ip"):
+    for name in ("in", "ip"):
         table = gmx.read_table(tanh_table)
-        table[prefix + "_hi"] = 2 * table[prefix + "_hi"]
-        table[prefix + "_lo"] = 2 * table[prefix + "_lo"]
+        table[name] = 2 * table[name]
         assert slope_errors(table, CASES / "tanh_pair.sp", SLOPE_POINTS) > 0.5
 
 
@@ -158,7 +154,9 @@ def test_command_line(tanh_table):
                              "--vdd", "1.8"], capture_output=True, text=True, timeout=30)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["dev_pct", "overlap_mv", "gmt_mean_us", "gmt_min_us", "gmt_max_us"]
+    assert list(figures) == ["dev_pct", "overlap_mv", "gmt_mean_us", "gmt_min_us", "gmt_max_us",
+                             "gout_min_us", "gout_max_us", "loss_pct"]
+    assert float(figures["loss_pct"]) == pytest.approx(3.0, abs=1e-3)
     cm, _, _, gmt = gmx.transconductances(gmx.read_table(tanh_table))
     inside = (cm >= 0.05 - 1e-9) & (cm <= 1.75 + 1e-9)
     assert float(figures["gmt_mean_us"]) == pytest.approx(gmt[inside].mean() * 1e6, rel=1e-5)
@@ -177,18 +175,50 @@ def test_command_line_error(tmp_path):
 
 # --- sign ---
 
-def test_swapped_p_columns_raise(tanh_table):
+def test_reversed_p_probe_raises(tanh_table):
     table = gmx.read_table(tanh_table)
-    table["ip_hi"], table["ip_lo"] = table["ip_lo"], table["ip_hi"]
+    table["ip"] = -table["ip"]
     with pytest.raises(ValueError, match="gm_p"):
         gmx.transconductances(table)
 
 
-def test_swapped_n_columns_raise(tanh_table):
+def test_reversed_n_probe_raises(tanh_table):
     table = gmx.read_table(tanh_table)
-    table["in_hi"], table["in_lo"] = table["in_lo"], table["in_hi"]
+    table["in"] = -table["in"]
     with pytest.raises(ValueError, match="gm_n"):
         gmx.transconductances(table)
+
+
+def test_reversed_servo_raises(tanh_table):
+    table = gmx.read_table(tanh_table)
+    table["iout"] = -table["iout"]
+    cm, _, _, gmt = gmx.transconductances(table)
+    with pytest.raises(ValueError, match="wrong sign"):
+        gmx.loss_pct(cm, gmx.output_gm(table), gmt, 0.05, 1.75)
+
+
+# --- output transconductance ---
+
+def test_fold_share_of_the_tanh_case(tanh_table):
+    table = gmx.read_table(tanh_table)
+    cm, _, _, gmt = gmx.transconductances(table)
+    gout = gmx.output_gm(table)
+    assert np.allclose(gout / gmt, 0.97, rtol=1e-6)
+    assert gmx.loss_pct(cm, gout, gmt, 0.05, 1.75) == pytest.approx(3.0, abs=1e-4)
+
+
+def test_loss_takes_worst_in_both_orders():
+    gmt = np.array([100, 100, 100, 100, 100, 100]) * 1e-6
+    low_first = np.array([50, 96, 99, 101, 99, 50]) * 1e-6
+    high_first = np.array([50, 103, 99, 98, 99, 50]) * 1e-6
+    assert gmx.loss_pct(CM6, low_first, gmt, 0.1, 0.4) == pytest.approx(4.0, rel=1e-9)
+    assert gmx.loss_pct(CM6, high_first, gmt, 0.1, 0.4) == pytest.approx(3.0, rel=1e-9)
+
+
+def test_loss_of_a_halved_output_is_fifty_percent():
+    table = synthetic([0.1, 0.2, 0.3], [1e-4] * 3, [1e-4] * 3, share=0.5)
+    cm, _, _, gmt = gmx.transconductances(table)
+    assert gmx.loss_pct(cm, gmx.output_gm(table), gmt, 0.1, 0.3) == pytest.approx(50.0, rel=1e-9)
 
 
 def test_small_negative_noise_is_clipped():
@@ -259,7 +289,7 @@ def test_overlap_zero_when_one_pair_is_off():
 # --- reader ---
 
 def test_reader_finds_columns_by_name(tmp_path):
-    header = "cm ip_lo extra vid_lo in_hi cm ip_hi in_lo vid_hi"
+    header = "cm ip extra iout cm in vid"
     columns = synthetic([0.1, 0.2, 0.3], [1e-4, 2e-4, 3e-4], [3e-4, 2e-4, 1e-4])
     columns["extra"] = np.array([7.0, 8.0, 9.0])
     table = gmx.read_table(write_table(tmp_path / "gm.dat", columns, header))
@@ -295,7 +325,7 @@ BROKEN = {
     "two rows": (lambda lines: lines[:3], "at least 3"),
     "cm repeated": (lambda lines: replace_field(lines, 3, 0, lines[2].split()[0]), "strictly increasing"),
     "cm falling": (lambda lines: lines[:1] + lines[1:][::-1], "strictly increasing"),
-    "equal vid": (lambda lines: replace_field(lines, 2, 2, lines[2].split()[1]), "vid_hi equals vid_lo"),
+    "zero vid": (lambda lines: replace_field(lines, 2, 1, "0.0"), "vid is zero"),
     "no header": (lambda lines: lines[1:], "header"),
     "repeated cm differs": (lambda lines: [lines[0] + " cm"] + [line + f" {i}" for i, line in enumerate(lines[1:])],
                             "appears twice"),

@@ -5,12 +5,14 @@
 
 * pair constants, P tail zero
 .param in_tail=10u ip_tail=0 nn=1.3 np=1.45 ut=0.025852
+* output branch passes fold_share of gmT, so gout/gmT is known
+.param fold_share=0.97
 * handover: N half on at cm_n, P half on at cm_p, logistic width cm_w
 .param cm_n=0.7 cm_p=1.1 cm_w=0.04
 
 * inputs around common mode and differential
 VCOMMON common 0 dc 0.9
-VDIFFERENCE difference 0 dc 0
+VDIFFERENCE difference 0 dc 0 ac 1
 BINP INP 0 V = V(common) + V(difference)/2
 BINN INN 0 V = V(common) - V(difference)/2
 VDD VDD 0 dc 1.8
@@ -27,6 +29,10 @@ BP2 VDD DP2 I = ip_tail/(1 + exp(((V(INP) + V(INN))/2 - cm_p)/cm_w)) * (1 + tanh
 VP1 DP1 0 dc 0
 VP2 DP2 0 dc 0
 
+* output branch: the fold's share of both pairs' differential current
+VOUT VDD OUTNODE dc 0
+BOUT OUTNODE 0 I = fold_share*(I(VN1) - I(VN2) - I(VP1) + I(VP2))
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -34,36 +40,27 @@ set wr_vecnames
 * sweep 0 to 1.8 V in 20 mV steps
 let points = 91
 let cm = vector(points)
-let vid_hi = vector(points)
-let vid_lo = vector(points)
-let in_hi = vector(points)
-let in_lo = vector(points)
-let ip_hi = vector(points)
-let ip_lo = vector(points)
+let vid = vector(points)
+let in = vector(points)
+let ip = vector(points)
+let iout = vector(points)
 let index = 0
 while index < points
   let common_mode = 0.02 * index
   alter VCOMMON dc = common_mode
   let cm[index] = common_mode
-  * solve at the upper differential input
-  alter VDIFFERENCE dc = 20u
-  op
-  let vid_hi[index] = v(inp) - v(inn)
-  let in_hi[index] = i(vn1) - i(vn2)
-  let ip_hi[index] = i(vp1) - i(vp2)
-  destroy
-  * solve at the lower differential input
-  alter VDIFFERENCE dc = -20u
-  op
-  let vid_lo[index] = v(inp) - v(inn)
-  let in_lo[index] = i(vn1) - i(vn2)
-  let ip_lo[index] = i(vp1) - i(vp2)
+  * solve the operating point and the 1 Hz small-signal response
+  ac lin 1 1 1
+  let vid[index] = real(v(inp) - v(inn))
+  let in[index] = real(i(vn1) - i(vn2))
+  let ip[index] = real(i(vp1) - i(vp2))
+  let iout[index] = real(i(vout))
   destroy
   let index = index + 1
 end
 * the vectors live in the constants plot; cm must be its scale for wr_singlescale
 setplot const
 setscale cm
-wrdata gm.dat vid_hi vid_lo in_hi in_lo ip_hi ip_lo
+wrdata gm.dat vid in ip iout
 .endc
 .end
