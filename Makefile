@@ -36,6 +36,7 @@ generated: | tools
 
 # drawn leaf cells, into build/gds (never committed)
 layout: | tools
+	$(PYTHON) layout/core.py --out $(BUILD)/gds
 	$(PYTHON) layout/rref.py --out $(BUILD)/gds
 
 # self-checking decoder testbench in Icarus

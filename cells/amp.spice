@@ -30,22 +30,12 @@ VLOOP P PC 0
 * bias
 XBIAS IBIAS BFOLD BAB BSUM BDYN BCOMP VDD VSS bias
 
-* estimated wire loads, 2 fF per 10 um of route between blocks
-CWA A VSS 20f
-CWB B VSS 20f
-CWO1 O1 VSS 15f
-CWO2 O2 VSS 15f
+* estimated wire loads of the schematic-only blocks, 2 fF per 10 um of route; drawn leaves bring their own
 CWP PC VSS 10f
 CWVBN VBN VSS 40f
 CWVBP VBP VSS 40f
-CWDN1 DN1 VSS 20f
-CWDN2 DN2 VSS 20f
-CWDP1 DP1 VSS 20f
-CWDP2 DP2 VSS 20f
 CWGP GP VSS 20f
 CWGN GN VSS 20f
 CWOUT OUT VSS 50f
-CWINP INP VSS 30f
-CWINN INN VSS 30f
 
 .ends amp
