@@ -16,9 +16,10 @@ TRIM_RANGE = 1
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 
-# a mean needs fewer common modes than a flatness figure
+# a mean needs fewer common modes than a flatness figure; the gm bench judges
+# the nominal part at 40 mV steps, the samples here at 80 mV
 MEAN_STEP = 0.1
-FLAT_STEP = 0.04
+FLAT_STEP = 0.08
 
 
 def choose_code(measured_us, nominal_us=NOMINAL_US[TRIM_RANGE]):

@@ -28,7 +28,9 @@ XRTAPS VDD VSS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL
 VLOOP P PC 0
 
 * bias
-XBIAS IBIAS BFOLD BAB BSUM BDYN BCOMP VDD VSS bias
+XBIAS IBIAS BFOLD BAB VDD VSS bias
+* loop currents proportional to Ut over a res_high_po, as Rref
+XIB BSUM BDYN BCOMP VDD VSS ib_ptat
 
 * estimated wire loads of the schematic-only blocks, 2 fF per 10 um of route; drawn leaves bring their own
 CWP PC VSS 10f

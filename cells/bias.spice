@@ -1,5 +1,5 @@
 * bulrail bias distribution
-.subckt bias IBIAS BFOLD BAB BSUM BDYN BCOMP VDD VSS
+.subckt bias IBIAS BFOLD BAB VDD VSS
 
 * unit cell: 2.5 uA in a bottom nfet 4/8 under a cascode nfet 2/1; every output is whole units
 * bottom 4/8: moderate inversion, 32 um2 against mismatch; Vds held near 0.25 V by the cascode
@@ -30,18 +30,6 @@ XMBAB1 ab_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.1
 XMCAB1 BAB cascode_gate ab_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBAB2 ab_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCAB2 BAB cascode_gate ab_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* BSUM 2.5 uA
-XMBSUM1 sum_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCSUM1 BSUM cascode_gate sum_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* BDYN 2.5 uA
-XMBDYN1 dyn_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCDYN1 BDYN cascode_gate dyn_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* BCOMP 2.5 uA
-XMBCOMP1 comp_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCCOMP1 BCOMP cascode_gate comp_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode bias: one plain unit through a pfet 1:1 mirror into a long, narrow diode
 * the diode's W/L of 1/8 against the cascode's 2 puts VCASC a Vds of about 0.25 V above a cascode Vgs

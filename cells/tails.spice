@@ -5,7 +5,7 @@
 * L = 4 for the 1:4 match to the sense tail and for output resistance
 XMN03 SN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=4 nf=16 ad=14 as=15 pd=110 ps=120
 * N sense tail: four fingers of the same six-micron width, one quarter of MN03
-XMN09 SNS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 nf=4 ad=3.5 as=5.2 pd=28 ps=40
+XMN09 SNS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=4 ad=3.5 as=5.2 pd=28 ps=40
 
 * P tail: 2Ip, W/L = 100 for the same Vdsat with the lower hole mobility
 XMP03 SP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=4 nf=40 ad=58 as=61 pd=450 ps=470

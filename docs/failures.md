@@ -135,3 +135,42 @@ signoff/pending with the figure of the 627 runs that converge.
 Seen in the same run: 80.5 nV/rtHz at tt, 89.1 at ss_cold, at 10 kHz. About 80 % is 1/f noise of the fold's
 NMOS mirror; an 800/1.5 mirror gave 69 nV/rtHz in the signal-path bring-up but cost phase margin at
 ff_hot and UGF at tt, so the 600/1 mirror stays.
+
+## gmT 6 % higher with the N pair alone than with the P pair alone
+
+Seen in the small-signal gm bench (signoff sim gm, tt, 150 uA/V, code 8): 149.0 uA/V at 0.05 V (P pair
+alone) and 158.6 uA/V at 1.75 V (N pair alone), a flatness of 3.99 %.
+Cause: the loop matches the converter's chord, which is the small-signal conductance times tanh(x)/x, and the
+two replica kinds have different slope factors. At the operating point the N replicas' factor is 0.89 and
+the P replicas' 0.934 (pairs block bench, tt), so the loop sets the N pair 4.9 % higher.
+Fix: the N sense tail MN09 from 24 to 25.2 um (a 1.05/4 ratio to MN03), so the N converter replicas carry
+5 % more current for the same pair current. The same run gave 149.0 to 153.7 uA/V, 1.60 %; ss_cold 3.59 %.
+
+## Trimmed gmT fell 6 % at 85 C, twice Rref's own coefficient
+
+Seen in the drift bench (trim at 27 C and 1.8 V, then every code at -20 C and 85 C, tt): +4.85 % at -20 C
+and -6.01 % at 85 C, where res_high_po's coefficient accounts for +2.4 % and -3.0 %.
+Cause: the comparator's Ib was a copy of IBIAS, constant over temperature, so gmf = Ib/(n Ut) fell hot while
+Rref rose; G = gmf Rref and so V_AB = dV G/(1 + G) grew less than PTAT, x = V_AB/(2 n Ut) fell, tanh(x)/x
+rose and the loop set gmT lower.
+Fix: Ib from a new cell ib_ptat, n Ut ln 4 across a res_high_po of the Rref kind, so G holds over
+temperature and resistor corner. The same run then gave +3.33 % at -20 C and -4.91 % at 85 C.
+
+## An rref_taps port past the 100th turned into a parameter
+
+Seen while splitting rref into the drawn strings and their tap switches (signoff sim gmloop, tt): the gm-loop
+phase margin at VDD/2 moved from 61.3 to 68.0 deg with a netlist that should have been the same.
+Cause: ngspice 45 replaces a subcircuit node after the 100th whose name equals a .param with that
+parameter; VDD was the 178th port of rref_taps and the benches define vdd, so the switches' supply floated.
+Fix: VDD, VSS and the SEL lines come first in rref_taps, and VSS third in rref, so no port past the 100th
+matches a bench parameter. The same check then gave 82.9, 61.3 and 74.4 deg, as before the split.
+
+## The gm sweep cost half of the sign-off time
+
+Seen in the clean-clone run of commit b299b61: 59 minutes for three corners, 44 of them in the trim row; each
+gm sweep solved two operating points a common mode at reltol 1e-6 to difference a 100 uV step.
+Cause: the differencing needs six digits, and every operating point starts from scratch (about 600 Newton
+iterations with gmin stepping each). KLU was tried and took 376 s against 17 s for ten points.
+Fix: one operating point and a 1 Hz small-signal solution a common mode at reltol 1e-5, which reads gm
+without differencing (45 points in 20 s against 170 s, agreeing within 0.7 %), 80 mV steps for the
+flatness of each mismatch sample and 100 mV steps for a mean.
