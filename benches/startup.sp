@@ -17,8 +17,11 @@ set num_threads=1
 tran 0.1u 150u
 * tail currents through the four drain probes
 let tails = i(v.xdut.xamp.vpn1) + i(v.xdut.xamp.vpn2) + i(v.xdut.xamp.vpp1) + i(v.xdut.xamp.vpp2)
-let tails_end = tails[length(tails) - 1]
-let out_end = v(out)[length(v(out)) - 1]
+* final values as the mean of the last 10 us: a lone last sample can sit off by a solver step
+let tails_end = 0
+meas tran tails_end avg tails from=140u to=150u
+let out_end = 0
+meas tran out_end avg v(out) from=140u to=150u
 let loop_error = abs(tails/tails_end - 1)
 let out_error = abs(v(out) - out_end)
 let threshold = 0.9*v(vdd)[length(v(vdd)) - 1]
