@@ -174,3 +174,28 @@ iterations with gmin stepping each). KLU was tried and took 376 s against 17 s f
 Fix: one operating point and a 1 Hz small-signal solution a common mode at reltol 1e-5, which reads gm
 without differencing (45 points in 20 s against 170 s, agreeing within 0.7 %), 80 mV steps for the
 flatness of each mismatch sample and 100 mV steps for a mean.
+
+## Fold loss of 5 to 9 %, regulated cascodes unstable
+
+Seen in the small-signal gm bench (signoff sim gm, tt): the output transconductance is 5.5 % (100 uA/V),
+5.6 % (150) and 9.4 % (200) below gmT at the pairs' drains; at ff with resistors high gmT also falls 8 to 10
+% at common mode 0.05 V, where the P pair's drains sit on a level set by a res_high_po (design review R2, R4).
+Cause: the NMOS mirror (Vds about 91 mV, weak inversion) and the PMOS sources (Vsd about 125 mV) have gds of
+28 to 35 uS against cascode gm of 0.4 to 0.5 mS, and DP moves with the resistor corner, not with the pair.
+Attempts, each on copies of the fold, run with signoff sim at the corners named:
+1. Plain common-gate boosters on the four cascodes: the booster loop is positive feedback and latched
+   (DP at 0.5 V); loss 1.5 to 61 % at tt.
+2. Mirror-inverted boosters, levels from triode replicas: the PMOS level is ill-defined at the saturation
+   edge and put the PMOS cascode in triode at ff_hot_reshigh (-35 % at 0.05 V).
+3. Density-replica levels with 2.5 uA boosters: loss 0.47 to 0.82 % at tt and 0.24 to 0.36 % at
+   ff_hot_reshigh, flatness 2.7 %, but input noise 172 nV/rtHz, since each booster's current enters the
+   signal one to one.
+4. to 7. Lower booster current, long-L lvt boosters with degenerated mirrors, DP at 51 mV, mirror L = 2:
+   noise 260, 131 to 89, 91.9 and 70.7 nV/rtHz; L = 2 cost follower phase margin (54.7 deg at ff_hot).
+8. All four boosters with a PTAT DP level of about 2.8 Ut and no resistor: loss under 0.13 % and
+   flatness under 4.9 % at all five corners, cascode margin 52.6 mV at worst, but a limit cycle in the
+   quiescent transient (OUT swinging 0.56 to 1.20 V at tt), start-up 140 us and 11 of 30 offset runs failing.
+9. 1 pF on the NMOS booster nodes: stable at four corners, loss 0.07 %, but follower phase margin 45.6 deg.
+Fix: none yet; the fold stays as it was, and rows review_r2_fold_loss and review_f7_cascodes stay on
+signoff/pending with the figures of the sign-off run. The next attempt designs the booster loops from
+their own gain and phase, opened at the booster gates, with less capacitance on DP.
