@@ -5,7 +5,7 @@ CONFIG := signoff/bulrail.toml
 BUILD := build
 TOOLS := ngspice iverilog vvp signoff $(PYTHON)
 
-.PHONY: all tools rtl generated layout decoder pytest signoff sim test clean
+.PHONY: all tools rtl generated layout decoder pytest signoff sim crossings test clean
 
 all: rtl
 
@@ -60,6 +60,11 @@ signoff: rtl layout
 sim: rtl
 	signoff sim $(CONFIG) gm follower --corner tt
 	@cat build/signoff/bulrail.sim.gm+follower/spec/table.md 2>/dev/null || true
+
+# corners that the specification's ranges allow beyond the locked ones, run once outside CI
+crossings: rtl layout
+	signoff sim benches/crossings.toml gm gmloop quiescent follower startup --corner ss_cold_hv,ff_hot_lv,ss_cold_hv_reslow,ff_hot_lv_reshigh -j 2 --out $(BUILD)/crossings
+	@cat $(BUILD)/crossings/spec/table.md
 
 test: tools rtl generated layout decoder pytest signoff
 
