@@ -8,8 +8,8 @@ RINP COMMON INP 1k
 BSERVO SERVO COMMON V = 2000*(V(OUT)-V(MID))
 RINN SERVO INN 1k
 
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9
-
+* default tolerances: reltol 1e-6 with vntol 1e-9 lost the operating point
+* of more samples at cm 0.05 V; a converged offset moves by under 1e-8 mV
 .control
 set num_threads=1
 let vos_mv = 1e6

@@ -32,12 +32,24 @@ XBIAS IBIAS BFOLD BAB VDD VSS bias
 * loop currents proportional to Ut over a res_high_po, as Rref
 XIB BSUM BDYN BCOMP VDD VSS ib_ptat
 
-* estimated wire loads of the schematic-only blocks, 2 fF per 10 um of route; drawn leaves bring their own
+* estimated wire loads, 2 fF per 10 um of route between blocks
+CWA A VSS 20f
+CWB B VSS 20f
+CWC C VSS 30f
+CWD D VSS 30f
+CWO1 O1 VSS 15f
+CWO2 O2 VSS 15f
 CWP PC VSS 10f
 CWVBN VBN VSS 40f
 CWVBP VBP VSS 40f
 CWGP GP VSS 20f
 CWGN GN VSS 20f
+CWDN1 DN1 VSS 20f
+CWDN2 DN2 VSS 20f
+CWDP1 DP1 VSS 20f
+CWDP2 DP2 VSS 20f
 CWOUT OUT VSS 50f
+CWINP INP VSS 30f
+CWINN INN VSS 30f
 
 .ends amp

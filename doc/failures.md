@@ -129,6 +129,14 @@ failsafe value; gmin stepping, source stepping and the transient fallback all fa
 converge without sign-off's start-up file (ngbehavior=hsa), to 1.71, 0.23 and -0.14 mV. More op
 iterations and gentler stepping made every run fail. Fix: none yet; offset_sigma stays on
 signoff/pending with the figure of the 627 runs that converge.
+Second attempt: the bench's own tolerances (reltol 1e-6, vntol 1e-9) removed. signoff sim offset at 0.05 V
+then converged for 30 of 30 samples at tt (sigma 1.65 mV) and 29 of 30 at ff_hot and ss_cold, sample 20
+failing at both; tt sample 17 moved by under 1e-8 mV. Newton falls back to gmin stepping at every point of
+any DC sweep of this deck, so continuation does not help.
+Third attempt: a transient with the supplies ramped from zero and a proportional-integral servo closed at
+20 us. By hand it solved sample 20 at ff_hot (-3.54 mV) and ss_cold (-4.08 mV), but under signoff sim at
+ff_hot, 0.05 V, samples 1, 10, 11 and 12 never settled: OUT swung from 0 to 1.55 V, the servo loop being
+unstable there. Fix: none yet; the second attempt's deck is kept, and the row stays on signoff/pending.
 
 ## Input noise above 80 nV/rtHz (stretch)
 
