@@ -19,8 +19,9 @@ gmT = 4/Rref divided by tanh(x)/x, x = V_AB/(2 n Ut), which the reference string
           +-> sense replicas --> gm_sense --> converter replicas MN19/20, MP19/20 (A-B), dyn_bias
                                              comparator MP26..29 <-- comp_bias (Ib, PTAT dV), rref (C-D)
                                              comp_sum (dominant node P, clamp) --> VBN, VBP
- RNG, TRIM --> rtl/rref_decoder.sv (d_cosim in transient benches) --> SEL[47:0], REN[1:0]
- IBIAS (10 uA in) --> bias --> fold, classab, comp_sum, dyn_bias, comp_bias
+ RNG, TRIM --> rtl/rref_decoder.sv (d_cosim in transient benches) --> SEL[47:0], REN[1:0] --> rref_taps
+ IBIAS (10 uA in) --> bias --> fold, classab
+ ib_ptat (n Ut ln 4 over a res_high_po) --> comp_sum, dyn_bias, comp_bias
 ```
 
 ## Pins
@@ -67,14 +68,17 @@ keep only 48 mV at ff_hot (limit 50 mV) and the second-stage gain with OUT at VD
 ## Using it
 
 You need the machine's sign-off tool `signoff` (a tool the project depends on, not part of it), ngspice 45
-with the kit's models under PDK_ROOT (sky130A), Icarus Verilog, make, and Python 3 with numpy and pytest.
+with the kit's models under PDK_ROOT (sky130A), Icarus Verilog, make, and Python 3 with numpy, pytest and
+klayout (klayout.db draws the core).
 Only a last line `SIGNOFF PASS` from signoff is signed off; `SIGNOFF OPEN` means every failure is on
 signoff/pending, which lists each row, part and fault not yet met or built, with its reason.
 
 | command | what it does |
 |---|---|
 | `make sim` | the main job: the gm sweeps at every range code and the follower at typical, with their table |
-| `make test` | builds the decoder from source, checks the generated netlists, runs the decoder testbench and the project's tests, then `signoff run` on every configuration in signoff/ |
+| `make test` | builds the decoder from source, checks the generated netlists, draws the core, runs the decoder testbench and the project's tests, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws pairs, comparator and rref into build/gds (never committed) |
+| `make crossings` | the quickest benches at the supply, temperature and passive crossings beyond the locked corners, run by hand |
 
 `bash .ci/run` installs the packages it needs and calls `make test`.
 
@@ -83,8 +87,9 @@ signoff/pending, which lists each row, part and fault not yet met or built, with
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; amp.spice is the analog top, bulrail.spice adds the decoder |
+| layout/ | core.py draws pairs and comparator, rref.py the reference strings (klayout.db); plot.py makes doc/core_layout.png |
 | rtl/, tb/ | the code decoder and its self-checking testbench |
 | benches/ | ngspice decks, the gm extractor, the trim procedure and the follower bench |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | the project's own tests, their cases and the planted faults |
-| docs/ | the review table and the design failures |
+| doc/ | the design review table (design_review.rst), the design failures and the picture of the drawn core |
