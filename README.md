@@ -37,33 +37,40 @@ gmT = 4/Rref divided by tanh(x)/x, x = V_AB/(2 n Ut), which the reference string
 
 ## Results
 
-Every figure is on the schematic: the core is not drawn yet, so no row is judged on an extracted
-netlist. The worst value over the corners tt, ss_cold (ss, -20 C, 1.62 V, passives high) and ff_hot
-(ff, 85 C, 1.98 V, passives low) comes from the clean-clone run of `bash .ci/run` on commit 6310d47
-(build/signoff/bulrail/spec/table.md), except where a row names `signoff sim`: those rows were changed
-after that run and rerun alone with `signoff sim signoff/bulrail.toml BENCH` at every corner.
+The worst value over the five corners comes from the clean-clone run of `bash .ci/run` on commit ef1af5f
+(build/signoff/bulrail/spec/table.md): tt; ss_cold (ss, -20 C, 1.62 V, passives high); ff_hot (ff, 85 C,
+1.98 V, passives low); ss_cold_reslow and ff_hot_reshigh, the same with the passives crossed. Every figure
+here is on the schematic: pairs, comparator and rref are drawn and pass DRC, LVS and a row of their own
+on their extracted netlists, but the amplifier's rows still simulate their schematics (signoff/pending,
+extracted_core), so no row that the specification asks of the extracted core is judged extracted yet.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| gmT flat over 0.05 V to VDD-0.05 V (gmt_flat) | <= 8 % | 4.97 % | ss_cold, 100 uA/V | met |
-| mean gmT after the one trim, 20 samples a corner (trim_err) | <= 5 % | 4.44 % | ff_hot, sample 9 | met |
-| follower UGF after trim, 150 uA/V (ugf) | >= 2 MHz | 2.11 MHz | ff_hot, VDD-0.1 V | met |
-| follower phase margin, every range code (pm) | >= 55 deg | 68.0 deg | ff_hot, VDD/2 | met |
-| gm-control loop phase margin with Cgm 8.5 pF (gm_loop_pm), signoff sim gmloop | >= 45 deg | 60.7 deg | ff_hot, VDD/2 | met |
-| input offset sigma, 30 samples, seven common modes (offset_sigma) | <= 4 mV | 1.54 mV over 627 runs | ss_cold, 0.05 V | not judged: 3 of 630 runs do not converge (signoff/pending) |
-| supply current (idd) | <= 320 uA | 254 uA | tt | met |
-| pair overlap (overlap) | >= 50 mV | 865 mV | ss_cold, 200 uA/V | met |
-| output-pair gm (gm_out) | >= 0.8 mS | 1.89 mS | ss_cold | met |
-| whole circuit tracking with its decoder (job), signoff sim tracking after the IBIAS change | <= 10 mV | 1.22 mV | ff_hot | met |
-| start-up (startup), signoff sim startup | <= 100 us | 14.7 us | ss_cold, VDD/2 | met |
-| open-loop gain (aol, stretch) | >= 80 dB | 83.7 dB | tt | met |
-| input noise at 10 kHz (noise, stretch) | <= 80 nV/rtHz | 89.1 nV/rtHz | ss_cold | missed (80.5 at tt) |
+| gmT flat over 0.05 V to VDD-0.05 V (gmt_flat) | <= 8 % | 8.53 % | ff_hot_reshigh, 100 uA/V | missed (4.64 % at the other corners), pending |
+| mean gmT after the one trim, 20 samples a corner (trim_err) | <= 5 % | 6.31 % | ff_hot_reshigh, sample 5 | missed (3.79 % at the other corners), pending |
+| follower UGF after trim, 150 uA/V (ugf) | >= 2 MHz | 1.77 MHz | ff_hot_reshigh, VDD-0.1 V | missed (2.12 MHz at the other corners), pending |
+| follower phase margin, every range code (pm) | >= 55 deg | 66.7 deg | ss_cold_reslow, VDD-0.1 V | met |
+| gm-control loop phase margin (gm_loop_pm) | >= 45 deg | 55.0 deg | ff_hot, VDD/2 | met |
+| input offset sigma, 30 samples, seven common modes (offset_sigma) | <= 4 mV | 1.56 mV | ss_cold, 0.05 V | met, all 630 runs |
+| supply current (idd) | <= 320 uA | 260 uA | tt | met |
+| pair overlap (overlap) | >= 50 mV | 850 mV | ss_cold_reslow, 200 uA/V | met |
+| output-pair gm (gm_out) | >= 0.8 mS | 1.87 mS | ff_hot_reshigh | met |
+| whole circuit tracking with its decoder (job, job_typical) | <= 10 mV | 2.04 mV (1.12 at tt) | ff_hot_reshigh | met |
+| start-up (startup) | <= 100 us | 17.6 us | ss_cold, 0.05 V | met |
+| open-loop gain (aol, stretch) | >= 80 dB | 83.4 dB | tt | met |
+| input noise at 10 kHz (noise, stretch) | <= 80 nV/rtHz | 113 nV/rtHz | ff_hot_reshigh | missed (69.3 at best) |
 | model agreement, decoder bench and reset, decoder flow | | | | not built yet (signoff/pending) |
 
-The review's own margins at 200 uA/V and trim 15: MS1/MS2 at least 63 % of Ib, replica tails 112 mV and
-the lone pair 74 mV above saturation, fold cascode current at least 75 % of nominal; the fold cascodes
-keep only 48 mV at ff_hot (limit 50 mV) and the second-stage gain with OUT at VDD-0.1 V is 5.4 to 9.8
-(aim 10). Both stay on signoff/pending with their causes in docs/failures.md.
+The design review's own rows (doc/design_review.rst) add the fold loss (3.5 to 10.6 %, against 2 %), the
+trimmed drift from -20 to 85 C (within 4.9 % at tt, ss_cold and ss_cold_reslow, 12.6 and 14.5 % at ff_hot
+and ff_hot_reshigh, against 5 %), the flatness of every mismatch sample after its own trim (3.86 % at
+worst), the follower's step response and the operating-point margins; the unmet ones are on
+signoff/pending with their causes in the design failures document. The CI run took 49.5 minutes on 8
+cores for signoff/bulrail.toml, over the 45-minute budget (signoff/pending, ci_time).
+
+![The drawn core: pairs, comparator and rref](doc/core_layout.png)
+
+doc/core_layout.png is made by `python3 layout/plot.py` from `make layout`.
 
 ## Using it
 
