@@ -136,7 +136,9 @@ any DC sweep of this deck, so continuation does not help.
 Third attempt: a transient with the supplies ramped from zero and a proportional-integral servo closed at
 20 us. By hand it solved sample 20 at ff_hot (-3.54 mV) and ss_cold (-4.08 mV), but under signoff sim at
 ff_hot, 0.05 V, samples 1, 10, 11 and 12 never settled: OUT swung from 0 to 1.55 V, the servo loop being
-unstable there. Fix: none yet; the second attempt's deck is kept, and the row stays on signoff/pending.
+unstable there. The second attempt's deck is kept. Those runs were on commit 93a0daf; on the circuit with
+ib_ptat and the N sense ratio, the clean-clone run of commit ef1af5f converged all 630 runs with that deck
+(sigma 1.56 mV at worst, ss_cold, 0.05 V), and offset_sigma left signoff/pending.
 
 ## Input noise above 80 nV/rtHz (stretch)
 
