@@ -65,8 +65,10 @@ The design review's own rows (doc/design_review.rst) add the fold loss (3.5 to 1
 trimmed drift from -20 to 85 C (within 4.9 % at tt, ss_cold and ss_cold_reslow, 12.6 and 14.5 % at ff_hot
 and ff_hot_reshigh, against 5 %), the flatness of every mismatch sample after its own trim (3.86 % at
 worst), the follower's step response and the operating-point margins; the unmet ones are on
-signoff/pending with their causes in the design failures document. The CI run took 49.5 minutes on 8
-cores for signoff/bulrail.toml, over the 45-minute budget (signoff/pending, ci_time).
+signoff/pending with their causes in the design failures document. The whole clean-clone .ci/run of commit
+5bc5eb2 (the same circuits, benches and pending rows) took 44.2 minutes on 8 cores and ended SIGNOFF OPEN for
+bulrail and SIGNOFF PASS for pairs, comparator and rref; that is over the 30-minute aim (signoff/pending,
+ci_time).
 
 ![The drawn core: pairs, comparator and rref](doc/core_layout.png)
 
