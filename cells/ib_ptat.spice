@@ -11,6 +11,7 @@ XMNB1 core_tail core_gate core_source VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 
 XMNB2 core_tail core_gate core_source VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.2 pd=46 ps=58
 XMNB3 core_tail core_gate core_source VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.2 pd=46 ps=58
 XMNB4 core_tail core_gate core_source VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.2 pd=46 ps=58
+* 81 um at w = 1.41, about 18.6 kOhm: 2.5 uA at tt and 27 C (n Ut ln 4 near 47 mV)
 XRCORE core_source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=81
 * strong-inversion mirror, L = 8 for output resistance
 XMPA core_gate core_tail VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -267,3 +267,22 @@ quiescent only, at ss, -20 C, 1.98 V and ff, 85 C, 1.62 V, each with passives hi
 1.76 mS; supply current 324 and 328 uA at the two crossings with passives low, over the 320 uA that the
 specification binds at tt only. The follower and start-up were not run there, and the crossings have not
 been rerun on the current design.
+
+## ib_ptat stuck at 0.15 uA at ss_cold
+
+Seen in the first start-up run with ib_ptat (signoff sim startup, ss_cold, VDD/2, and the cell alone in a
+1.62 V ramp at ss, -20 C): the core current stayed at 0.145 uA against 1.85 uA at its operating point.
+Cause: the start-up injector ran from core_tail to core_gate; fully on, it held both gates at 0.45 V, where
+the pull-down of start_gate was too weak to turn it off.
+Fix: the injector returns to VSS and the pull-down is twice MNA. The cell alone then started at ss_cold and
+ff_hot within 2 us of the ramp, at 1.85 and 2.57 uA.
+
+## The start-up bench read 140 us at ss_cold with a settled circuit
+
+Seen in the same run: settle_us 139.9 us at ss_cold, 0.05 V and VDD/2, while the tail current had held
+within 0.15 % from 40 us on; a rerun of the same deck by hand read 11.3 us.
+Cause: the bench took its final value from the last sample alone, and the trapezoidal rule rang the probe
+currents by up to 0.7 % there, so the 1 % band was crossed at the very end.
+Fix: gear integration with a 1 us largest step, the final values as the mean of the last 10 us, and the end
+state compared with a reference copy at its operating point. The clean-clone run of commit ef1af5f then
+gave 3.7 to 17.6 us.
