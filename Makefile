@@ -5,7 +5,7 @@ CONFIG := signoff/bulrail.toml
 BUILD := build
 TOOLS := ngspice iverilog vvp signoff $(PYTHON)
 
-.PHONY: all tools rtl generated layout decoder pytest signoff sim crossings test clean
+.PHONY: all tools rtl generated layout extracted decoder pytest signoff sim crossings sensitivity test clean
 
 all: rtl
 
@@ -39,6 +39,15 @@ layout: | tools
 	$(PYTHON) layout/core.py --out $(BUILD)/gds
 	$(PYTHON) layout/rref.py --out $(BUILD)/gds
 
+# each drawn leaf's extracted view for the amplifier's benches: Magic's netlist with its fingers merged
+extracted: layout
+	signoff extract signoff/pairs.toml pairs
+	signoff extract signoff/comparator.toml comparator
+	signoff extract signoff/rref.toml rref
+	for cell in pairs comparator rref; do \
+	  $(PYTHON) layout/merge.py $(BUILD)/extracted/$$cell.spice --out $(BUILD)/extracted/$$cell.merged.spice || exit 1; \
+	done
+
 # self-checking decoder testbench in Icarus
 decoder: | tools
 	@mkdir -p $(BUILD)
@@ -50,23 +59,28 @@ pytest: | tools
 	$(PYTHON) -m pytest -q tests
 
 # sign-off of every configuration in signoff/
-signoff: rtl layout
+signoff: rtl layout extracted
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
 # main job: the gm sweeps and the follower at typical
-sim: rtl
+sim: rtl extracted
 	signoff sim $(CONFIG) gm follower --corner tt
 	@cat build/signoff/bulrail.sim.gm+follower/spec/table.md 2>/dev/null || true
 
 # corners that the specification's ranges allow beyond the locked ones, run once outside CI
-crossings: rtl layout
+crossings: rtl extracted
 	signoff sim benches/crossings.toml gm gmloop quiescent follower startup --corner ss_cold_hv,ff_hot_lv,ss_cold_hv_reslow,ff_hot_lv_reshigh -j 2 --out $(BUILD)/crossings
 	@cat $(BUILD)/crossings/spec/table.md
 
-test: tools rtl generated layout decoder pytest signoff
+# gmT's mismatch sensitivity of every loop device at typical, run by hand
+sensitivity: rtl extracted
+	signoff sim benches/sensitivity.toml sensitivity --corner tt --out $(BUILD)/sensitivity
+	@cat $(BUILD)/sensitivity/spec/sensitivity/*/command.log 2>/dev/null | grep -v '^running' || true
+
+test: tools rtl generated layout extracted decoder pytest signoff
 
 clean:
 	rm -rf $(BUILD)

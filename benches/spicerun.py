@@ -32,10 +32,15 @@ def deck(name, params, head):
 
 
 def run(name, params, head, label):
-    """Run one deck in the run folder; return its printed values. Any ngspice error raises."""
+    """Run one bench deck in the run folder; return its printed values and the folder."""
+    return run_text(deck(name, params, head), label), Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def run_text(text, label):
+    """Run a deck's text in the run folder; return its printed values. Any ngspice error raises."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / f"{label}.sp"
-    path.write_text(deck(name, params, head))
+    path.write_text(text)
     print(f"running {label}", flush=True)
     environment = dict(os.environ, ROOT=str(ROOT))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment)
@@ -49,4 +54,4 @@ def run(name, params, head, label):
         match = VALUE.match(line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
-    return values, folder
+    return values

@@ -32,7 +32,9 @@ XBIAS IBIAS BFOLD BAB VDD VSS bias
 * loop currents proportional to Ut over a res_high_po, as Rref
 XIB BSUM BDYN BCOMP VDD VSS ib_ptat
 
-* estimated wire loads, 2 fF per 10 um of route between blocks
+* estimated wire loads, 2 fF per 10 um of route between blocks: the drawn leaves (pairs, comparator,
+* rref) bring their own wiring and well capacitance from extraction, but no top level is drawn, so the
+* routes between blocks keep these estimates
 CWA A VSS 20f
 CWB B VSS 20f
 CWC C VSS 30f

@@ -24,12 +24,13 @@ XMR10 NS REN0B KR6 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.2 as=1.2 pd=4
 XMR11 NS REN0B KR7 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XMR12 NS REN1B KR8 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XMR13 NS REN1B KR9 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=8 nf=4 ad=7 as=8.7 pd=55 ps=67
+XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=16 nf=8 ad=14 as=17.4 pd=110 ps=134
 
 * O1, O2 sinks: one device each, so their mismatch is the same share of Ib at every range
-* W/L = 6 keeps O1 in saturation at 22.5 uA; 384 um2 for 0.3 % sigma
-XS1 O1 NS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=8 nf=4 ad=7 as=8.7 pd=55 ps=67
-XS2 O2 NS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=8 nf=4 ad=7 as=8.7 pd=55 ps=67
+* W/L = 6 keeps O1 in saturation at 22.5 uA; 1536 um2 (0.09 mV sigma(Vt)) because 16 nA of sink
+* error moves gmT 1 %: the comparator's output current per volt is only about 1/Rref
+XS1 O1 NS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=16 nf=8 ad=14 as=17.4 pd=110 ps=134
+XS2 O2 NS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=16 nf=8 ad=14 as=17.4 pd=110 ps=134
 
 * cascodes hold O1 and O2 near 0.33 V, below the comparator's sources
 XMC1 X1 VC O1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.3 as=2.3 pd=9 ps=9
@@ -39,8 +40,10 @@ XMP54 VC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.3 as=2.3 pd=9 
 XMN54 VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * mirror load; P is the loop's dominant node
-XML1 X1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.3 as=2.3 pd=9 ps=9
-XML2 P X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.3 as=2.3 pd=9 ps=9
+* 128 um2 halves its share of gmT mismatch (1 mV of Vt is 1 % of gmT); more area moves the X1
+* pole under 1 MHz, too near the loop's crossover
+XML1 X1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.3 as=4.6 pd=9.2 ps=18.4
+XML2 P X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.3 as=4.6 pd=9.2 ps=18.4
 * Cgm to VDD, since MP25 reads P against VDD; 8.5 pF puts the crossover near 150 kHz with V_AB at 55 mV
 XCGM VDD P sky130_fd_pr__cap_mim_m3_1 w=65 l=65
 

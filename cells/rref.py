@@ -9,9 +9,9 @@ import os
 import numpy as np
 
 # string resistance at trim code 8, one string (ohm)
-# code 8 sits about 3 % above 150 uA/V at tt, so ss_cold (about -10 %) and ff_hot (about +15 %)
-# keep equal room in the -20 % to +17.5 % trim range
-RS = 81.4e3
+# the corner means run from -13.5 % (ff_hot_reshigh) to +21 % (ss_cold_reslow) untrimmed; 80.6 kOhm
+# lifts both by 1 %, which leaves the two crossed corners equal room in the -20 % to +17.5 % range
+RS = 80.6e3
 
 # trim law: tap k at RS / (1 + STEP (k - 8))
 STEP = 0.025

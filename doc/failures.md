@@ -217,9 +217,11 @@ signoff/bulrail.toml (commit 818f18b): each trim sample took about 400 s, eight 
 alone was on course for over 80 minutes; the same sample takes 165 s on the schematics.
 Cause: Magic's netlist carries every finger and dummy as a device of its own (246, 108 and 210 devices
 against 12, 4 and 168) and adds about 1700 equations; a 3-point gm sweep took 15 s of analysis against 7 s.
-Fix: none yet. The amplifier's rows run on the schematic leaves with their wire loads, each drawn leaf is
-judged on its extracted netlist in its own configuration, and extracted_core stays on signoff/pending; the
-next step is a finger-merged netlist with Magic's capacitance as each leaf's own extracted view.
+Fix: each drawn leaf gets its own extracted view, Magic's netlist with the fingers of each device merged into
+one transistor (w summed, nf the finger count, junction areas summed) and the dummies dropped, with every
+capacitance that Magic extracted kept (layout/merge.py, `make extracted`): 12, 4 and 168 devices again, and
+a gm sweep at tt takes the same 65 s as on the schematics. The amplifier's rows run on these views; each
+leaf is still signed off on Magic's own netlist in its configuration.
 
 ## The first planted layout fault was refused by the layout script
 
@@ -234,10 +236,17 @@ Seen in the clean-clone run of commit ef1af5f: the drift bench reads -12.6 % (ff
 (ff_hot_reshigh) at 85 C and 100 uA/V, -9.0 % and -10.6 % at 150 uA/V, against -4.9 % at tt; the follower
 UGF at ff_hot_reshigh is 1.77 MHz at VDD-0.1 V and 1.95 MHz at 0.1 V; gmT flatness there is 8.53 % at
 100 uA/V, from a fall at 0.05 V.
-Cause: the flatness miss is the P pair's Vds at the bottom rail (design review R4). The larger drift on the
-ff process, greater at the lower codes, is not analysed yet; switch leakage into the Rref taps, the fold
-loss and the bottom-rail fall are the candidates. The UGF follows the drift, with Cc 11.5 % high at that
-corner. Fix: none yet; gmt_flat, ugf and review_r5_trimmed_drift are on signoff/pending.
+Cause: the flatness miss is the P pair's Vds at the bottom rail (design review R4). Switch leakage is ruled
+out: at ff_hot, 85 C, 100 uA/V, the off tap switches carry under 1e-16 A each against 0.46 uA in each string
+(operating point, every switch's drain current printed). What the operating point shows instead: from 27 C to
+85 C on the ff process at 150 uA/V, the tail currents rise 5 % while Ut rises 19 %, and each pair's gm/Id falls
+15 % as in weak inversion, so gm falls 8 %; V_AB rises 14 % and the ib_ptat core 18.5 %. The loop holds the
+converter's chord, not the pairs' gm, and the two drift apart hot if the pairs and replicas sit at different
+inversion levels; not analysed further yet (the model of gmT error is the tool for it).
+Fix (UGF): Cc lowered from 4 to 3.4 pF a gate (41.1 um MIM squares): the follower reads 2.04 MHz at worst
+(ff_hot_reshigh, VDD-0.1 V) and 60.5 deg of margin at worst (ss_cold_reslow, VDD/2, 200 uA/V); the step
+bench's 0.1 % settling at ff_hot, 0.1 V moved from 1152 to 1206 ns (floor 1250). The drift and flatness stay
+on signoff/pending.
 
 ## Two parts at ff_hot_reshigh ran out of trim codes
 
