@@ -255,8 +255,18 @@ corner holds within 3.79 %. Sample 5 reads -18.7 % untrimmed, and code 15 gives 
 Cause: the corner means run from -13.3 % (ff_hot_reshigh, codes 12 to 15) to +21.3 % (ss_cold_reslow,
 codes 0 to 3), which the 16 codes hold with little room for mismatch; the N sense-ratio change lowered gmT
 by 2.5 % and moved code 8 from +3.5 % to +1.2 % at tt, which took that room from ff_hot_reshigh.
-Fix: none yet; Rs is to be retuned so that both crossed corners keep equal room. trim_err is on
-signoff/pending.
+Analysis: with the samples of that run, a lower Rs alone gives at best 5.4 % (Rs 0.8 % lower;
+beyond that ss_cold_reslow runs out of codes at the other end), because the untrimmed sigma of 2.7 to 3.5 %
+a corner leaves no room for both crossed corners. The sensitivity bench (`make sensitivity`: gmT against
+1 mV at each loop device's gate, times the kit's sigma(Vt) of that device) put comp_sum first: its O1/O2
+sinks and its mirror load carried about 2 % of gmT sigma each, because 16 nA of sink error moves gmT 1 %
+(the comparator's output current per volt is only about 1/Rref, far less than the 17 uA that each sink
+carries).
+Fix: comp_sum's sinks and their diode at 96/16 um (four times the area, same W/L), the mirror load at
+16/8 um (four times the area; more would pull the X1 pole under 1 MHz), and Rs 80.6 kOhm (gmT 1 % up).
+signoff sim at the crossed corners (20 samples each): untrimmed sigma 2.22 % (ff_hot_reshigh) and 3.01 %
+(ss_cold_reslow), trim_err 4.17 % at worst (ss_cold_reslow sample 9, +27.5 % untrimmed, beyond code 0) and
+3.29 % at ff_hot_reshigh; gm-loop phase margin 52.4 deg at worst (ff_hot, VDD/2, was 55.0).
 
 ## The step bench's first floors were missed after the loop-bias change
 
