@@ -31,7 +31,7 @@ RINN INNS INN 1k
 GSERVO 0 SERVO OUT MID 1m
 VSERVO SERVO XDUT.GP 0
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8 gmin=1e-15
-.options noopiter
+.options noopiter gminfactor=2
 .control
 set num_threads=1
 let gmt_us = 0

@@ -87,6 +87,8 @@ signoff/pending, which lists each row, part and fault not yet met or built, with
 | `make sim` | the main job: the gm sweeps at every range code and the follower at typical, with their table |
 | `make test` | builds the decoder from source, checks the generated netlists, draws the core, runs the decoder testbench and the project's tests, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws pairs, comparator and rref into build/gds (never committed) |
+| `make extracted` | extracts the drawn leaves with Magic (`signoff extract`) and merges each device's fingers into the views that the amplifier's benches simulate (build/extracted/*.merged.spice) |
+| `make sensitivity` | gmT's slope against 1 mV at each loop device's gate, times that device's sigma(Vt), at typical: the mismatch budget by device and block, run by hand |
 | `make crossings` | the quickest benches at the supply, temperature and passive crossings beyond the locked corners, run by hand |
 
 `bash .ci/run` installs the packages it needs and calls `make test`.
@@ -96,9 +98,9 @@ signoff/pending, which lists each row, part and fault not yet met or built, with
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; amp.spice is the analog top, bulrail.spice adds the decoder |
-| layout/ | core.py draws pairs and comparator, rref.py the reference strings (klayout.db); plot.py makes doc/core_layout.png |
+| layout/ | core.py draws pairs and comparator, rref.py the reference strings (klayout.db); merge.py merges the fingers of Magic's netlists; plot.py makes doc/core_layout.png |
 | rtl/, tb/ | the code decoder and its self-checking testbench |
-| benches/ | ngspice decks, the gm extractor, the trim procedure and the follower bench |
+| benches/ | ngspice decks, the gm extractor, the trim procedure, the follower and sensitivity benches, and the configurations of the by-hand runs (crossings, sensitivity) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | the project's own tests, their cases and the planted faults |
 | doc/ | the design review table (design_review.rst), the design failures and the picture of the drawn core |
