@@ -33,7 +33,8 @@ START_UNITS = 6
 # manufacturing grid (um)
 GRID = 0.005
 
-# tap switch: lvt transmission gate, driven by an inverter pair per SEL line
+# tap switch: lvt transmission gate, its n gate on SEL (a static decoder output driving at most
+# four switch gates) and its p gate from one inverter a SEL line
 SWITCH_N = dict(w=12, l=0.15, nf=2)
 SWITCH_P = dict(w=30, l=0.35, nf=4)
 DRIVER_N = dict(w=1, l=0.15, nf=1)
@@ -176,17 +177,15 @@ def taps_netlist():
             for k in range(TAPS):
                 line = select_line(string, k)
                 tap = tap_node(side, string, k)
-                lines.append(mos(f"XN{side[1]}S{string}T{k}", tap, f"sel_buffer{line}", "M", "VSS",
+                lines.append(mos(f"XN{side[1]}S{string}T{k}", tap, f"SEL{line}", "M", "VSS",
                                  "nfet_01v8_lvt", SWITCH_N))
                 lines.append(mos(f"XP{side[1]}S{string}T{k}", tap, f"sel_bar{line}", "M", "VDD",
                                  "pfet_01v8_lvt", SWITCH_P))
         lines.append("")
-    lines.append("* SEL drivers: inverter pair a line, gates only")
+    lines.append("* SEL inverters for the p gates")
     for line in range(48):
         lines.append(mos(f"XDN1S{line}", f"sel_bar{line}", f"SEL{line}", "VSS", "VSS", "nfet_01v8", DRIVER_N))
         lines.append(mos(f"XDP1S{line}", f"sel_bar{line}", f"SEL{line}", "VDD", "VDD", "pfet_01v8", DRIVER_P))
-        lines.append(mos(f"XDN2S{line}", f"sel_buffer{line}", f"sel_bar{line}", "VSS", "VSS", "nfet_01v8", DRIVER_N))
-        lines.append(mos(f"XDP2S{line}", f"sel_buffer{line}", f"sel_bar{line}", "VDD", "VDD", "pfet_01v8", DRIVER_P))
     lines += ["", ".ends rref_taps", ""]
     return "\n".join(lines)
 

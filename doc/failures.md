@@ -240,9 +240,11 @@ Cause: the flatness miss is the P pair's Vds at the bottom rail (design review R
 out: at ff_hot, 85 C, 100 uA/V, the off tap switches carry under 1e-16 A each against 0.46 uA in each string
 (operating point, every switch's drain current printed). What the operating point shows instead: from 27 C to
 85 C on the ff process at 150 uA/V, the tail currents rise 5 % while Ut rises 19 %, and each pair's gm/Id falls
-15 % as in weak inversion, so gm falls 8 %; V_AB rises 14 % and the ib_ptat core 18.5 %. The loop holds the
-converter's chord, not the pairs' gm, and the two drift apart hot if the pairs and replicas sit at different
-inversion levels; not analysed further yet (the model of gmT error is the tool for it).
+15 % as in weak inversion, so gm falls 8 %; V_AB rises 14 % and the ib_ptat core 18.5 %. Split against
+the balance gmT = 4/Rref divided by tanh(x)/x: Rref (V_CD over the three selected strings' switch currents)
+rises 3.3 % from 27 to 85 C on that corner's passives, worth -3.2 %; x = V_AB/(2 n Ut) falls 4.4 %, worth
+-1.7 %; about 3 % is in neither term, and the pairs' inversion level against the replicas' is the next
+suspect. Not fixed; the model of gmT error (next issue) is the tool for the split at every corner.
 Fix (UGF): Cc lowered from 4 to 3.4 pF a gate (41.1 um MIM squares): the follower reads 2.04 MHz at worst
 (ff_hot_reshigh, VDD-0.1 V) and 60.5 deg of margin at worst (ss_cold_reslow, VDD/2, 200 uA/V); the step
 bench's 0.1 % settling at ff_hot, 0.1 V moved from 1152 to 1206 ns (floor 1250). The drift and flatness stay
