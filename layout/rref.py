@@ -77,8 +77,9 @@ def cuts(cell, layer, x0, y0, x1, y1, size, pitch):
     """Square cuts centred in a box."""
     nx = max(1, (x1 - x0 - size) // pitch + 1)
     ny = max(1, (y1 - y0 - size) // pitch + 1)
-    sx = x0 + (x1 - x0 - size - (nx - 1) * pitch) // 2
-    sy = y0 + (y1 - y0 - size - (ny - 1) * pitch) // 2
+    # centre on the 5 nm grid
+    sx = x0 + (x1 - x0 - size - (nx - 1) * pitch) // 10 * 5
+    sy = y0 + (y1 - y0 - size - (ny - 1) * pitch) // 10 * 5
     for i in range(nx):
         for j in range(ny):
             box(cell, layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
@@ -269,8 +270,10 @@ def build():
                            (db.Box(outer.left, outer.bottom, outer.right, inner.bottom), True),
                            (db.Box(outer.left, inner.bottom + 200, inner.left, inner.top - 200), False),
                            (db.Box(inner.right, inner.bottom + 200, outer.right, inner.top - 200), False)):
-        cuts(cell, LICON, piece.left + 80, piece.bottom + 80, piece.right - 80, piece.top - 80, CUT, 340)
-        cuts(cell, MCON, piece.left + 80, piece.bottom + 80, piece.right - 80, piece.top - 80, CUT, MCON_PITCH)
+        # a ring corner's cut needs 0.12 um of tap along the ring (licon.7)
+        end = 130 if along_x else 80
+        cuts(cell, LICON, piece.left + end, piece.bottom + 80, piece.right - end, piece.top - 80, CUT, 340)
+        cuts(cell, MCON, piece.left + end, piece.bottom + 80, piece.right - end, piece.top - 80, CUT, MCON_PITCH)
     box(cell, PSDM, min(array.left - PSDM_OVER, outer.left - 125), min(array.bottom - PSDM_OVER, outer.bottom - 125),
         max(array.right + PSDM_OVER, outer.right + 125), max(array.top + PSDM_OVER, outer.top + 125))
     for y, block, left, right in dummy_rows:

@@ -185,6 +185,21 @@ Fix: one operating point and a 1 Hz small-signal solution a common mode at relto
 without differencing (45 points in 20 s against 170 s, agreeing within 0.7 %), 80 mV steps for the
 flatness of each mismatch sample and 100 mV steps for a mean.
 
+## The whole CI run took 49.5 minutes with the extracted core
+
+Seen in the clean-clone run of commit f3ad789: 49 min 27 s, the trim row 34 minutes of it (100 samples at
+about 2.6 CPU minutes each), against 45.
+Cause: each operating point costs about 900 Newton iterations of gmin stepping, since the direct solve from
+zero never converges on this circuit. Two ways round it were measured and dropped: `.dc` sweeps, which
+continue from the last point, run a full operating point at every point under the sign-off's HSPICE
+compatibility mode (ngbehavior=hsa), and nodesets of every node cut the iterations to about ten but cost
+0.5 s a solution of their own. What remained was the work a point.
+Fix: gmin stepping at once in steps of 2 (`.options noopiter gminfactor=2`, the same figures within 2e-9),
+11 common modes for the trim measurement's mean (within 0.07 % of the 22-point mean on the samples of the
+run above), and the tap switches' n gates on SEL with one inverter a line instead of two: the second
+inverter of each of the 48 lines slowed every solution by a quarter with no change in any figure
+(1e-9 apart). A trim sample then took 2.1 CPU minutes.
+
 ## Fold loss of 5 to 9 %, regulated cascodes unstable
 
 Seen in the small-signal gm bench (signoff sim gm, tt): the output transconductance is 5.5 % (100 uA/V),
