@@ -1,19 +1,4 @@
-"""bulrail extracted views: Magic's netlist of a drawn leaf with its fingers merged
-
-Magic writes every finger of a drawn device as a transistor of its own, and every
-dummy too. Simulated that way, the amplifier's benches took twice as long for no
-change in what they measure. This script writes the same circuit with the fingers
-of each device as one transistor (w summed, nf the finger count, junction areas and
-perimeters summed) and the dummies dropped, and keeps every capacitance that Magic
-extracted (parallel ones summed). The result is each leaf's own extracted view.
-
-    python3 layout/merge.py build/extracted/pairs.spice --out build/extracted/pairs.merged.spice
-
-A finger joins a device when model, l, gate, body, per-finger w and the two
-diffusion nets agree (drain and source in either order). A dummy is a transistor
-whose drain, gate and source are one net, or a resistor whose two ends are one net:
-neither carries current nor couples two nets. Both count in the file's head.
-"""
+"""bulrail extracted views with merged fingers"""
 
 import argparse
 import re
@@ -56,7 +41,14 @@ def number(value, where):
 
 
 def merge(text, name):
-    """The merged netlist and a summary line."""
+    """The merged netlist and a summary line.
+
+    Magic writes every finger and dummy as a transistor of its own, which doubled the amplifier's
+    simulation time. A finger joins a device when model, l, gate, body, per-finger w and the two
+    diffusion nets agree (drain and source in either order). A dummy is a transistor whose drain,
+    gate and source are one net, or a resistor whose two ends are one net. Every capacitance is kept,
+    parallel ones summed.
+    """
     lines = logical_lines(text)
     header = [line for line in lines if line.lower().startswith(".subckt")]
     if len(header) != 1 or not lines[-1].lower().startswith(".ends"):
@@ -133,7 +125,7 @@ def merge(text, name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path, help="Magic's extracted netlist (signoff extract)")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()

@@ -37,38 +37,38 @@ gmT = 4/Rref divided by tanh(x)/x, x = V_AB/(2 n Ut), which the reference string
 
 ## Results
 
-The worst value over the five corners comes from the clean-clone run of `bash .ci/run` on commit ef1af5f
+The worst value over the five corners comes from the clean-clone run of `bash .ci/run` on commit b8afd82
 (build/signoff/bulrail/spec/table.md): tt; ss_cold (ss, -20 C, 1.62 V, passives high); ff_hot (ff, 85 C,
-1.98 V, passives low); ss_cold_reslow and ff_hot_reshigh, the same with the passives crossed. Every figure
-here is on the schematic: pairs, comparator and rref are drawn and pass DRC, LVS and a row of their own
-on their extracted netlists, but the amplifier's rows still simulate their schematics (signoff/pending,
-extracted_core), so no row that the specification asks of the extracted core is judged extracted yet.
+1.98 V, passives low); ss_cold_reslow and ff_hot_reshigh, the same with the passives crossed. The drawn
+leaves (pairs, comparator and rref) are simulated from their extracted views, Magic's netlist with each
+device's fingers merged and all its capacitance kept; the other leaves are schematics with estimated wire
+loads, which is why signoff labels each figure "on the schematic". The drawn leaves also pass DRC, LVS and a
+row of their own on Magic's netlist (signoff/pairs.toml, comparator.toml, rref.toml).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| gmT flat over 0.05 V to VDD-0.05 V (gmt_flat) | <= 8 % | 8.53 % | ff_hot_reshigh, 100 uA/V | missed (4.64 % at the other corners), pending |
-| mean gmT after the one trim, 20 samples a corner (trim_err) | <= 5 % | 6.31 % | ff_hot_reshigh, sample 5 | missed (3.79 % at the other corners), pending |
-| follower UGF after trim, 150 uA/V (ugf) | >= 2 MHz | 1.77 MHz | ff_hot_reshigh, VDD-0.1 V | missed (2.12 MHz at the other corners), pending |
-| follower phase margin, every range code (pm) | >= 55 deg | 66.7 deg | ss_cold_reslow, VDD-0.1 V | met |
-| gm-control loop phase margin (gm_loop_pm) | >= 45 deg | 55.0 deg | ff_hot, VDD/2 | met |
-| input offset sigma, 30 samples, seven common modes (offset_sigma) | <= 4 mV | 1.56 mV | ss_cold, 0.05 V | met, all 630 runs |
-| supply current (idd) | <= 320 uA | 260 uA | tt | met |
-| pair overlap (overlap) | >= 50 mV | 850 mV | ss_cold_reslow, 200 uA/V | met |
+| gmT flat over 0.05 V to VDD-0.05 V (gmt_flat) | <= 8 % | 7.95 % | ff_hot_reshigh 100 uA/V | met, 0.05 points under the limit |
+| mean gmT after the one trim, 20 samples a corner (trim_err) | <= 5 % | 3.69 % | ss_cold_reslow sample 9 | met |
+| follower UGF after trim, 150 uA/V (ugf) | >= 2 MHz | 2.06 MHz | ff_hot_reshigh vdd-0.1 | met |
+| follower phase margin, every range code (pm) | >= 55 deg | 60.3 deg | ss_cold_reslow vdd/2 | met |
+| gm-control loop phase margin (gm_loop_pm) | >= 45 deg | 52.4 deg | ff_hot vdd/2 | met |
+| input offset sigma, 30 samples, seven common modes (offset_sigma) | <= 4 mV | 1.57 mV | ss_cold 0.05, sigma of 30 samples | met, all 630 runs |
+| supply current (idd) | <= 320 uA | 261 uA | tt | met |
+| pair overlap (overlap) | >= 50 mV | 848 mV | ss_cold_reslow 200 uA/V | met |
 | output-pair gm (gm_out) | >= 0.8 mS | 1.87 mS | ff_hot_reshigh | met |
-| whole circuit tracking with its decoder (job, job_typical) | <= 10 mV | 2.04 mV (1.12 at tt) | ff_hot_reshigh | met |
-| start-up (startup) | <= 100 us | 17.6 us | ss_cold, 0.05 V | met |
-| open-loop gain (aol, stretch) | >= 80 dB | 83.4 dB | tt | met |
-| input noise at 10 kHz (noise, stretch) | <= 80 nV/rtHz | 113 nV/rtHz | ff_hot_reshigh | missed (69.3 at best) |
+| whole circuit tracking with its decoder (job) | <= 10 mV | 1.78 mV | ff_hot_reshigh | met |
+| the same at tt alone (job_typical) | <= 10 mV | 1.1 mV | tt | met |
+| start-up (startup) | <= 100 us | 19.4 us | ss_cold 0.05 | met |
+| open-loop gain (aol, stretch) | >= 80 dB | 83.5 dB | tt | met |
+| input noise at 10 kHz (noise, stretch) | <= 80 nV/rtHz | 112 nV/rtHz | ff_hot_reshigh | missed |
 | model agreement, decoder bench and reset, decoder flow | | | | not built yet (signoff/pending) |
 
-The design review's own rows (doc/design_review.rst) add the fold loss (3.5 to 10.6 %, against 2 %), the
-trimmed drift from -20 to 85 C (within 4.9 % at tt, ss_cold and ss_cold_reslow, 12.6 and 14.5 % at ff_hot
-and ff_hot_reshigh, against 5 %), the flatness of every mismatch sample after its own trim (3.86 % at
-worst), the follower's step response and the operating-point margins; the unmet ones are on
-signoff/pending with their causes in the design failures document. The whole clean-clone .ci/run of commit
-5bc5eb2 (the same circuits, benches and pending rows) took 44.2 minutes on 8 cores and ended SIGNOFF OPEN for
-bulrail and SIGNOFF PASS for pairs, comparator and rref; that is over the 30-minute aim (signoff/pending,
-ci_time).
+The design review's own rows (doc/design_review.rst) add the fold loss (10.4 % at ss_cold_reslow 200 uA/V, against 2 %),
+the trimmed drift from -20 to 85 C (14.1 % at ff_hot_reshigh, against 5 %), the flatness of every mismatch
+sample after its own trim (3.98 % at ff_hot sample 10), the follower's step response and the
+operating-point margins; the unmet ones are on signoff/pending with their causes in the design failures
+document. That run took 39 min 47 s on 8 cores and ended SIGNOFF OPEN for bulrail and SIGNOFF PASS for
+pairs, comparator and rref; it is inside 45 minutes and over the 30-minute aim (signoff/pending, ci_time).
 
 ![The drawn core: pairs, comparator and rref](doc/core_layout.png)
 

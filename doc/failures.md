@@ -199,6 +199,7 @@ Fix: gmin stepping at once in steps of 2 (`.options noopiter gminfactor=2`, the 
 run above), and the tap switches' n gates on SEL with one inverter a line instead of two: the second
 inverter of each of the 48 lines slowed every solution by a quarter with no change in any figure
 (1e-9 apart). A trim sample then took 2.1 CPU minutes.
+The clean-clone run of commit b8afd82 took 39 min 47 s.
 
 ## Fold loss of 5 to 9 %, regulated cascodes unstable
 
@@ -284,6 +285,8 @@ Fix: comp_sum's sinks and their diode at 96/16 um (four times the area, same W/L
 signoff sim at the crossed corners (20 samples each): untrimmed sigma 2.22 % (ff_hot_reshigh) and 3.01 %
 (ss_cold_reslow), trim_err 4.17 % at worst (ss_cold_reslow sample 9, +27.5 % untrimmed, beyond code 0) and
 3.29 % at ff_hot_reshigh; gm-loop phase margin 52.4 deg at worst (ff_hot, VDD/2, was 55.0).
+In the clean-clone run of commit b8afd82, whose mismatch draws differ because the tap-switch change took
+96 devices out of the draw order: trim_err 3.69 % at ss_cold_reslow sample 9.
 
 ## The step bench's first floors were missed after the loop-bias change
 
