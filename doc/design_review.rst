@@ -127,7 +127,7 @@ estimated wire loads; the R3 figures are on Magic's own netlist of each leaf.
    * - R7
      - the trim margin rested on comp_sum's sinks
      - medium
-     - the sensitivity bench (`make sensitivity`) put comp_sum's O1/O2 sinks and mirror load first, about 2 % of gmT sigma each: both at four times the area (same W/L), predicted sigma 5.0 to 3.5 %; Rs 80.6 kOhm centres the crossed corners
+     - the sensitivity bench (`make sensitivity`) put comp_sum's O1/O2 sinks and mirror load first, about 2 % of gmT sigma each: both at four times the area (same W/L), predicted sigma 5.0 % (runs by hand on the old sizes) to 3.47 % (`make sensitivity` on commit db7f2c4); Rs 80.6 kOhm centres the crossed corners
      - row trim_err (design aim 4 %)
      - trim_err 3.69 % at ss_cold_reslow sample 9, inside the 4 % design aim
    * - R8

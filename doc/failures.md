@@ -194,10 +194,11 @@ zero never converges on this circuit. Two ways round it were measured and droppe
 continue from the last point, run a full operating point at every point under the sign-off's HSPICE
 compatibility mode (ngbehavior=hsa), and nodesets of every node cut the iterations to about ten but cost
 0.5 s a solution of their own. What remained was the work a point.
-Fix: gmin stepping at once in steps of 2 (`.options noopiter gminfactor=2`, the same figures within 2e-9),
+Fix: gmin stepping at once in steps of 2 (`.options noopiter gminfactor=2`, the same figures within 2e-9 on one 43-point sweep at tt run by hand),
 11 common modes for the trim measurement's mean (within 0.07 % of the 22-point mean on the samples of the
 run above), and the tap switches' n gates on SEL with one inverter a line instead of two: the second
-inverter of each of the 48 lines slowed every solution by a quarter with no change in any figure
+inverter of each of the 48 lines slowed every solution by a quarter (one 43-point gm sweep at tt, timed
+by hand) with no change in any figure
 (1e-9 apart). A trim sample then took 2.1 CPU minutes.
 The clean-clone run of commit b8afd82 took 39 min 47 s.
 
@@ -254,7 +255,8 @@ UGF at ff_hot_reshigh is 1.77 MHz at VDD-0.1 V and 1.95 MHz at 0.1 V; gmT flatne
 100 uA/V, from a fall at 0.05 V.
 Cause: the flatness miss is the P pair's Vds at the bottom rail (design review R4). Switch leakage is ruled
 out: at ff_hot, 85 C, 100 uA/V, the off tap switches carry under 1e-16 A each against 0.46 uA in each string
-(operating point, every switch's drain current printed). What the operating point shows instead: from 27 C to
+(an operating point run by hand with the ff_hot header, not a committed bench, every switch's drain
+current printed). What such operating points show instead: from 27 C to
 85 C on the ff process at 150 uA/V, the tail currents rise 5 % while Ut rises 19 %, and each pair's gm/Id falls
 15 % as in weak inversion, so gm falls 8 %; V_AB rises 14 % and the ib_ptat core 18.5 %. Split against
 the balance gmT = 4/Rref divided by tanh(x)/x: Rref (V_CD over the three selected strings' switch currents)
@@ -275,14 +277,16 @@ codes 0 to 3), which the 16 codes hold with little room for mismatch; the N sens
 by 2.5 % and moved code 8 from +3.5 % to +1.2 % at tt, which took that room from ff_hot_reshigh.
 Analysis: with the samples of that run, a lower Rs alone gives at best 5.4 % (Rs 0.8 % lower;
 beyond that ss_cold_reslow runs out of codes at the other end), because the untrimmed sigma of 2.7 to 3.5 %
-a corner leaves no room for both crossed corners. The sensitivity bench (`make sensitivity`: gmT against
-1 mV at each loop device's gate, times the kit's sigma(Vt) of that device) put comp_sum first: its O1/O2
+a corner leaves no room for both crossed corners. Perturbation runs by hand at tt on the previous sizes
+(gmT against 1 mV at each loop device's gate, times the kit's sigma(Vt) of that device; the method is now
+`make sensitivity`) put comp_sum first: its O1/O2
 sinks and its mirror load carried about 2 % of gmT sigma each, because 16 nA of sink error moves gmT 1 %
 (the comparator's output current per volt is only about 1/Rref, far less than the 17 uA that each sink
 carries).
 Fix: comp_sum's sinks and their diode at 96/16 um (four times the area, same W/L), the mirror load at
 16/8 um (four times the area; more would pull the X1 pole under 1 MHz), and Rs 80.6 kOhm (gmT 1 % up).
-signoff sim at the crossed corners (20 samples each): untrimmed sigma 2.22 % (ff_hot_reshigh) and 3.01 %
+`make sensitivity` on commit db7f2c4 then predicts 3.47 % sigma (comp_sum 2.10 %, was 4.21 % by hand).
+signoff sim of the trim bench on the tree of commit db7f2c4 at the crossed corners (20 samples each): untrimmed sigma 2.22 % (ff_hot_reshigh) and 3.01 %
 (ss_cold_reslow), trim_err 4.17 % at worst (ss_cold_reslow sample 9, +27.5 % untrimmed, beyond code 0) and
 3.29 % at ff_hot_reshigh; gm-loop phase margin 52.4 deg at worst (ff_hot, VDD/2, was 55.0).
 In the clean-clone run of commit b8afd82, whose mismatch draws differ because the tap-switch change took
