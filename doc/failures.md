@@ -84,6 +84,46 @@ no room for the class-AB control at 1.62 V.
 Fix: none yet. The follower still meets the UGF and phase-margin rows at VDD-0.1 V, and the row
 review_f8_second_stage stays on signoff/pending with its figure.
 
+Three more attempts, each run with signoff sim margins, follower (all five corners) and quiescent (tt) on
+commit c64714e with only the change named; fold.spice was not changed, so its own 1/18 copy of MPOUT
+(XMPOUTBIAS under FLOATTOP) kept the old size. Figures in corner order tt, ss_cold, ff_hot,
+ss_cold_reslow, ff_hot_reshigh. The same runs on c64714e as it is gave a2 at VDD-0.1 V of 7.19, 9.89,
+5.40, 9.48, 5.65, UGF 2.055 MHz at worst (ff_hot_reshigh, VDD-0.1 V), phase margin 60.3 deg at worst
+(ss_cold_reslow, VDD/2, 200 uA/V), idd 260.8 uA, gm_out 2.02 mS, PMOS fold cascode 9.7 mV at
+ff_hot_reshigh and 48.2 mV at ff_hot (common mode 0.05 V).
+Second attempt, MPOUT twice as wide: 1152/1 (72 fingers), MPOUTBIAS in classab 64/1 to keep Iq. a2 at
+VDD-0.1 V 9.01, 11.63, 6.96, 11.40, 7.18 (12.3 to 19.9 at 0.1 V); UGF 2.087 MHz and phase margin 59.0 deg
+(ss_cold_reslow, VDD-0.1 V, 200 uA/V) at worst; idd 262.2 uA, gm_out 2.12 mS; PMOS cascode -23.8 mV at
+ff_hot_reshigh and 7.7 mV at ff_hot. MPOUT's gm/gds at the top rail rose only from 2.9 to 4.0 at
+ff_hot_reshigh (72 uA, Vdsat 85 mV), while its Vsg fell by 43 mV (235 to 192 mV at OUT 0.1 V), which the
+fold cascode under GP pays in full.
+Third attempt, more quiescent current so that gm_n adds: classab replicas at 1/24 instead of 1/18
+(MPOUTBIAS 24/1, MNOUTBIAS 6/0.75), Iq up by 4/3. a2 at VDD-0.1 V 6.66, 9.42, 5.02, 8.85, 5.32, all lower;
+UGF 2.038 MHz, phase margin 62.7 deg (ss_cold_reslow, VDD-0.1 V) at worst; idd 277.9 uA, gm_out 2.57 mS;
+PMOS cascode 27.8 mV at ff_hot_reshigh and 67.4 mV at ff_hot (Vsg up). MPOUT carries In + 16 uA, so at a
+fixed size a larger Iq raises gm_n but drives MPOUT further into strong inversion, and its gds grows
+faster: the margins deck's operating point at ff_hot_reshigh with Iq scaled by 0.5, 0.67, 1, 1.33 and 2
+gave 5.99, 5.94, 5.65, 5.32 and 4.67.
+Fourth attempt, the size the device needs: MPOUT 4608/2 (8 times the width, twice the length, 16 times the
+gate area), MPOUTBIAS 256/2. The margins deck's operating point at ff_hot had given 9.90 for 9216/1, 8.11
+for 2304/2 and 10.50 for 4608/2. a2 at VDD-0.1 V 13.74, 17.51, 10.50, 17.30, 10.76: met. But UGF 1.708 MHz
+at ff_hot_reshigh and 1.961 MHz at ff_hot (both VDD-0.1 V, limit 2), phase margin 51.2 deg at tt and 52.1
+deg at ss_cold_reslow (VDD-0.1 V, 200 uA/V, limit 55), PMOS cascode -37.7 mV at ff_hot_reshigh and -11.4
+mV at ff_hot; idd 260.8 uA, gm_out 2.17 mS. MPOUT's gate is 22.8 pF at the top rail against 1.7 pF, on GP
+beside 3.4 pF of Cc, and its Vsg at ff_hot, OUT 0.1 V, fell from 239 to 172 mV. Not run: a new Cc, since
+the UGF asks for less and the phase margin for more.
+Cause, from a DC sweep of the device alone (pfet_01v8_lvt, ff models, 85 C, Vsd = 0.1 V, 70 uA): gm/gds is
+2.92 at 576/1, 4.12 at 1152/1, 5.19 at 2304/1, 6.05 at 4608/1 and 7.24 at 18432/1 (Vsg 97 mV, gate 39 pF);
+5.10 at 2304/2 and 6.98 at 4608/2. In weak inversion gm/gds at a drain voltage Vsd is (exp(Vsd/Ut) - 1)/n,
+about 14 at 85 C with the model's n of 1.73; the model's widest device has gds/Id of 2.59 /V against the
+1.32 /V of that law, and the rest is DIBL, about 0.07 V/V at L = 1. So MPOUT alone never reaches 10 at
+ff_hot, and a2 reaches it only when gm_n adds and MPOUT nears weak inversion, at a gate area that lowers
+Vsg under the fold's headroom and loads GP beyond the Miller loop. A standard-Vt pfet 576/0.5 has gm/gds
+10.2 in the same sweep (less DIBL), but its Vsg of 0.82 V (ff_hot) to 1.06 V (ss_cold, 65 uA) puts GP
+within 40 mV of GN at ss_cold.
+Fix: none; the cells are as they were before these attempts, and the row stays on signoff/pending. Meeting
+it takes an output stage whose sourcing device is not an lvt pfet at 0.1 V of Vsd.
+
 ## Fold sources above 0.7 gmT
 
 Seen in the signal-path bring-up: the PMOS fold sources run at 2.6 x gmT and the NMOS mirror at
