@@ -3,8 +3,9 @@
 
 * Floating class-AB control between GP and GN (Monticelli type, as in Hogervorst's compact amplifier).
 * Translinear loops: Vsg(MPOUT) + Vsg(MPCLASS) = Vsg(MPOUTBIAS) + Vsg(MPABBIAS) and
-* Vgs(MNOUT) + Vgs(MNCLASS) = Vgs(MNOUTBIAS) + Vgs(MNABBIAS); replicas at 1/18 of the output
-* devices and 2.5 uA give Iq = 18 x 2.5 uA plus the Vds gain of the output pair, about 57 uA at tt
+* Vgs(MNOUT) + Vgs(MNCLASS) = Vgs(MNOUTBIAS) + Vgs(MNABBIAS); replicas at 1/24 of the output
+* devices and 2.5 uA give Iq = 24 x 2.5 uA plus the Vds gain of the output pair, about 80 uA at tt
+* (1/18 left MPOUT's Vsg 0.23 V at ff_hot with OUT at 0.05 V, short of the fold's PMOS headroom)
 
 * BAB reference, 5 uA from cell bias; L = 4 for output resistance of the 2.5 uA copies
 XMPBIAS BAB BAB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=8 pd=16.6 ps=34
@@ -16,12 +17,12 @@ XMPFEED2 SINKREF BAB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=4 as=4 
 XMNREF SINKREF SINKREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=4 as=4 pd=17 ps=17
 XMNSINK CLASSP SINKREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=4 as=4 pd=17 ps=17
 
-* NMOS stack: quarter of MNCLASS over 1/18 of MNOUT (one 8 um finger)
+* NMOS stack: quarter of MNCLASS over 1/24 of MNOUT (one 6 um finger)
 XMNABBIAS CLASSN CLASSN CLASSNLOW VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-XMNOUTBIAS CLASSNLOW CLASSNLOW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.75 nf=1 ad=4 as=4 pd=17 ps=17
+XMNOUTBIAS CLASSNLOW CLASSNLOW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 nf=1 ad=3 as=3 pd=13 ps=13
 
-* PMOS stack: 1/18 of MPOUT (two 16 um fingers) under a quarter of MPCLASS
-XMPOUTBIAS CLASSPHIGH CLASSPHIGH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=16 pd=32.6 ps=66
+* PMOS stack: 1/24 of MPOUT (two 12 um fingers) under a quarter of MPCLASS
+XMPOUTBIAS CLASSPHIGH CLASSPHIGH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=12 pd=24.6 ps=49.5
 XMPABBIAS CLASSP CLASSP CLASSPHIGH VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=5 as=5 pd=21 ps=21
 
 * class-AB pair, 10 uA each by design, sharing the output-branch current (about 21 uA)

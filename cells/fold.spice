@@ -10,8 +10,8 @@
 XMPREF BFOLD BFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=16 ad=46.4 as=60.6 pd=325 ps=366
 
 * fold sources: 25 uA a branch, 1.5 x 12 uA worst pair drain plus margin
-* lvt for the BFOLD level at 1.62 V; W/L 400 keeps Vdsat at 70 mV (84 mV ff_hot) under VDD-DN of 0.12 V
-* 1600 um2 a device for 0.27 mV sigma(Vt); no degeneration: VDD-GP is only 0.23 V at ff_hot
+* lvt for the BFOLD level at 1.62 V; W/L 400 keeps Vdsat at 70 mV (84 mV ff_hot)
+* 1600 um2 a device for 0.27 mV sigma(Vt); no degeneration: VDD-GP is only 0.27 V at ff_hot, 0.05 V
 XMPSOURCE1 DN2 BFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=800 l=2 nf=40 ad=116 as=130 pd=812 ps=853
 XMPSOURCE2 DN1 BFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=800 l=2 nf=40 ad=116 as=130 pd=812 ps=853
 
@@ -30,8 +30,8 @@ XMNCASCODE1 MIRRORGATE CASN DP2 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=1
 XMNCASCODE2 GN CASN DP1 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=18.7 pd=82.3 ps=104
 
 * NMOS mirror, diode taken at the cascode drain (low-voltage cascoded mirror)
-* carries 25 + 12 uA at worst; DP must stay under 0.09 V at ff_hot for the P pair at 0.05 V
-* so W/L 600 (Vdsat 59 mV at 31 uA ff_hot); 600 um2 for 0.14 mV sigma(Vt); L = 1 keeps the
+* carries 25 + 12 uA at worst; DP must stay under 0.1 V at ff_hot for the P pair at 0.05 V
+* so W/L 600 (Vdsat 57 mV at 35 uA ff_hot); 600 um2 for 0.14 mV sigma(Vt); L = 1 keeps the
 * MIRRORGATE pole near 20 MHz (phase margin at 235 uA/V); gm is 3.6 gmT, offset kept by area
 XMNMIRROR1 DP2 MIRRORGATE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=1 nf=30 ad=87 as=101 pd=609 ps=650
 XMNMIRROR2 DP1 MIRRORGATE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=1 nf=30 ad=87 as=101 pd=609 ps=650
@@ -40,28 +40,30 @@ XMNMIRROR2 DP1 MIRRORGATE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=1 nf=30 ad=87 
 XMPBIAS1 CASN BFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=25.8 pd=81.2 ps=123
 XMPBIAS2 FLOATN BFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=25.8 pd=81.2 ps=123
 
-* NMOS cascode bias: diode at the cascode current density on a 34 k resistor
-* DP = 2.5 uA x R, about 0.095 V; the P pair at 0.05 V and ff_hot allows no more than 0.09 V
+* NMOS cascode bias: self-cascode, a diode at the cascode current density over a narrow device on
+* the same gate in its linear region; DP is set by their W/L ratio and Ut, with no resistor, so it
+* no longer rises with the resistor corner and it follows the mirror's Vdsat over temperature
+* (DP 91 mV at ff_hot, 35 mV above the mirror's Vdsat; the P pair keeps 55 mV at 0.05 V)
 XMNCASBIAS CASN CASN CASNLOW VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=5 as=5 pd=21 ps=21
-XRCASBIASN CASNLOW VSS VSS sky130_fd_pr__res_high_po w=1 l=104
+XMNCASLOW CASNLOW CASN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
 
-* sinks for the PMOS stacks, copies of the cascode bias diode with the same resistor
+* sinks for the PMOS stacks, copies of the NMOS cascode bias
 XMNSINK1 CASP CASN SINK1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=5 as=5 pd=21 ps=21
-XRSINK1 SINK1 VSS VSS sky130_fd_pr__res_high_po w=1 l=104
+XMNSINKLOW1 SINK1 CASN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
 XMNSINK2 FLOATP CASN SINK2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=5 as=5 pd=21 ps=21
-XRSINK2 SINK2 VSS VSS sky130_fd_pr__res_high_po w=1 l=104
+XMNSINKLOW2 SINK2 CASN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
 
-* PMOS cascode bias: diode at the cascode current density under a 47 k resistor
-* VDD-DN = 2.5 uA x R, about 0.13 V; at ff_hot GP is only 0.24 V below VDD
-XRCASBIASP VDD CASPHIGH VSS sky130_fd_pr__res_high_po w=1 l=144
+* PMOS cascode bias: self-cascode as for the NMOS cascodes; VDD-DN splits the 0.27 V that MPOUT's
+* Vsg leaves at ff_hot, 0.05 V between the sources and the cascodes, about 52 mV over Vdsat each
+XMPCASHIGH CASPHIGH CASP VDD VDD sky130_fd_pr__pfet_01v8 w=19 l=1 nf=2 ad=2.76 as=5.5 pd=19.6 ps=32
 XMPCASBIAS CASP CASP CASPHIGH VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=3 ad=11.6 as=15.8 pd=81.2 ps=81.6
 
 * floating source NMOS stack: mirror replica (density of the mirror) under a quarter of MNFLOAT
 XMNFLOATBIAS FLOATN FLOATN FLOATNLOW VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=2.5 as=2.5 pd=11 ps=11
 XMNMIRRORBIAS FLOATNLOW FLOATNLOW VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=11.6 as=15.8 pd=81.2 ps=81.6
 
-* floating source PMOS stack: output PMOS replica (1/18) over a quarter of MPFLOAT
-XMPOUTBIAS FLOATPHIGH FLOATPHIGH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=16 pd=32.6 ps=66
+* floating source PMOS stack: output PMOS replica (1/24, as in classab) over a quarter of MPFLOAT
+XMPOUTBIAS FLOATPHIGH FLOATPHIGH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=12 pd=24.6 ps=49.5
 XMPFLOATBIAS FLOATP FLOATP FLOATPHIGH VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=5 as=5 pd=21 ps=21
 
 .ends fold

@@ -2,20 +2,20 @@
 .subckt output GP GN OUT VDD VSS
 
 * output PMOS: lvt, since a regular pfet (Vt near 1 V) leaves no room for the class-AB at 1.62 V
-* W/L 576, Vdsat 84 mV at Iq + 16 uA; L = 1 and no more width keep Vsg up, which sets the PMOS
-* cascode headroom at ff_hot (Vsg only 0.24 V there)
+* W/L 576, Vdsat 95 mV at tt (110 mV ff_hot) at Iq + 16 uA; L = 1 and no more width keep Vsg up,
+* which sets the fold's PMOS headroom at ff_hot (Vsg 0.27 V there with OUT at 0.05 V)
 XMPOUT OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=576 l=1 nf=36 ad=83.5 as=94.9 pd=586 ps=620
 
 * output NMOS: lvt for the class-AB stack at ss_cold; W/L 192, Vdsat 66 mV at Iq + 16 uA
 XMNOUT OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=0.75 nf=18 ad=20.9 as=26.6 pd=149 ps=167
 
-* Miller compensation, 3.4 pF to each gate (6.8 pF with gmT 150 uA/V: UGF 3.5 MHz ideal); 4 pF left
-* the follower at 1.77 MHz at ff_hot_reshigh, and 3.4 pF keeps 60 deg of margin at ss_cold_reslow
+* Miller compensation, 3.2 pF to each gate (6.4 pF with gmT 150 uA/V: UGF 3.7 MHz ideal); 4 pF left
+* the follower at 1.77 MHz at ff_hot_reshigh, and 3.2 pF keeps 60 deg of margin at ss_cold_reslow
 * 2.9 k nulling resistors: the zero lands near 20 MHz in the left half plane; more lifts the
 * loop gain above the UGF to gmT x R/2 and eats the gain margin
 XRZP OUT COMPP VSS sky130_fd_pr__res_high_po w=1 l=8
-XCMP COMPP GP sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
+XCMP COMPP GP sky130_fd_pr__cap_mim_m3_1 w=39.9 l=39.9
 XRZN OUT COMPN VSS sky130_fd_pr__res_high_po w=1 l=8
-XCMN COMPN GN sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
+XCMN COMPN GN sky130_fd_pr__cap_mim_m3_1 w=39.9 l=39.9
 
 .ends output

@@ -267,6 +267,45 @@ Fix: none yet; the fold stays as it was, and rows review_r2_fold_loss and review
 signoff/pending with the figures of the sign-off run. The next attempt designs the booster loops from
 their own gain and phase, opened at the booster gates, with less capacitance on DP.
 
+## The P pair and the PMOS fold cascode short of 50 mV at the bottom rail on the ff process
+
+Seen in the margins bench (200 uA/V, trim 15, follower at common mode 0.05 V) in the clean-clone run of
+commit b8afd82: the P pair had 37.0 mV over Vdsat at ff_hot_reshigh and the output branch's PMOS cascode
+9.7 mV (48.2 mV at ff_hot), against 50 mV (design review F7, R4).
+Cause: both fold levels were 2.5 uA through a res_high_po, so DP and VDD - DN moved about 25 mV with the
+resistor corner while the pair's Vsg and MPOUT's Vsg move with the MOS corner. With OUT at 0.05 V the
+class-AB control leaves MPOUT 38 uA, so VDD - GP was only 0.227 V at ff_hot_reshigh, while the PMOS
+source and cascode need their Vdsat (83 and 63 mV) plus 50 mV each, 0.246 V.
+Attempts, each run with signoff sim margins, gm and follower on the working tree of commit a658d12 with
+only the change named:
+1. The 2.5 uA of both levels from a new output of ib_ptat (n Ut ln 4 over a res_high_po), so each level
+   is Ut times a resistor ratio. The P pair kept 54.3 mV (ff_hot_reshigh) and 58.5 mV (ff_hot), and gmT
+   flatness fell to 6.40 %; but the PMOS cascode had 21.8 mV at ff_hot, 12 mV of resistor dependence was
+   left (the diode's current moved with the resistor, the cascode's did not), and the NMOS mirror kept
+   only 16.5 mV over Vdsat at ss_cold, where the fold loss rose to 15.4 %.
+2. Attempt 1 with the fold sources and PMOS cascodes twice as wide: their Vdsat fell 13.6 and 3 mV, so
+   sources and cascode shared 100 mV over their Vdsat at both ff corners, but the 12 mV of resistor
+   dependence put either short at one of them.
+3. Both levels as self-cascodes, each a diode at the cascode density over a narrow device on the same
+   gate in its linear region, fed from BFOLD as the cascodes are: no resistor, so the levels no longer
+   move with the resistor corner, and DP stays about 35 to 47 mV above the mirror's Vdsat at all five
+   corners. With the devices of attempt 2, the P pair kept 53.3 mV and the cascodes 51.7 mV, both met,
+   but the follower's phase margin fell to 55.8 deg (ss_cold_reslow, VDD-0.1 V) from the capacitance of
+   the wider devices on DN, and the UGF to 1.995 MHz (ff_hot_reshigh, VDD-0.1 V).
+4. The self-cascode levels of attempt 3 with the sources and cascodes at their old size, and the class-AB
+   replicas at 1/24 instead of 1/18 (Iq up by 4/3, about 80 uA at tt), which raises MPOUT's Vsg at OUT
+   0.05 V by about 45 mV at ff_hot; Cc 3.2 pF instead of 3.4 for the UGF that the fold loss costs.
+Fix: attempt 4. In those runs the P pair keeps 55.1 mV (ff_hot_reshigh) and the fold cascodes 52.2 mV
+(ff_hot); gmT flatness 4.76 % at worst (ff_hot, 100 uA/V), UGF 2.10 MHz (ff_hot_reshigh, VDD-0.1 V), phase
+margin 60.9 deg (ss_cold_reslow, VDD-0.1 V), idd 278 uA. The cost: the fold loss is 6.2 to 10.9 % (10.9 at
+tt, 200 uA/V), against 3.5 to 10.4 % before, since the mirror now has 35 mV over its Vdsat at every corner
+instead of 29 to 56 mV; and the second-stage gain at VDD-0.1 V falls from 5.4 to 5.05 at ff_hot (more Iq
+drives MPOUT further into strong inversion, as the second-stage attempts above found).
+The two rows bound each other. A mirror in weak inversion at Vds = DP loses about n exp(-DP/Ut) of the
+signal into its own gds against the cascode's gm, so 2 % needs DP of about 4.2 Ut, 130 mV at 85 C, while
+the P pair at common mode 0.05 V, ff_hot_reshigh, allows DP of at most 97 mV. Meeting both takes a
+boosted NMOS cascode (the nine attempts of the section before), not a level.
+
 ## The extracted core doubled every amplifier simulation
 
 Seen in a whole signoff run with the drawn pairs, comparator and rref given as layouts in
