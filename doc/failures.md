@@ -383,12 +383,13 @@ fold and output stage.
 
 ## Crossings of supply, temperature and passives
 
-Run once with `make crossings` on commit 93a0daf (before ib_ptat and the N sense ratio), gm, gmloop and
-quiescent only, at ss, -20 C, 1.98 V and ff, 85 C, 1.62 V, each with passives high and low: gmT flatness
-2.2 to 5.9 % at 150 uA/V, overlap at least 1244 mV, gm-loop phase margin 59.6 to 63.1 deg, gm_out at least
-1.76 mS; supply current 324 and 328 uA at the two crossings with passives low, over the 320 uA that the
-specification binds at tt only. The follower and start-up were not run there, and the crossings have not
-been rerun on the current design.
+Run with `make crossings` on commit 865d9ac (gm, gmloop, quiescent, follower at VDD/2 and start-up at VDD/2)
+at ss, -20 C, 1.98 V and ff, 85 C, 1.62 V, each with passives high and low: gmT flatness 2.5 to 3.3 % at
+150 uA/V, overlap at least 1245 mV, gm-loop phase margin 54.4 to 64.0 deg, gm_out at least 2.23 mS, follower
+UGF at least 2.68 MHz and phase margin at least 60.3 deg (ff, 85 C, 1.62 V, 200 uA/V), start-up 9.4 to 12.7
+us. The supply current is 317 uA at ff, 85 C, 1.62 V with passives low (252 to 289 uA at the others),
+inside the 320 uA that the specification binds at tt alone. The first run, on commit 93a0daf (before
+ib_ptat and the N sense ratio), had read 324 and 328 uA at the two crossings with passives low.
 
 ## ib_ptat stuck at 0.15 uA at ss_cold
 
