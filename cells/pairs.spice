@@ -19,9 +19,11 @@ XMPS1 DPS INP SPS SPS sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=35 as=38 pd
 XMPS2 DPS INN SPS SPS sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=35 as=38 pd=266 ps=288
 
 * converter replicas MN19/20, MP19/20: quarter scale, diode-connected between A and B
+* MP19/20 in an n-well at VDD: at SPR their Vsg, and so their Vsd, fell to 37 mV (1.2 Ut) at ff, 85 C,
+* 100 uA/V, out of saturation; the back bias of VDD - SPR lifts it to 0.23 V there
 XMN19 A A SNR SNR sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=70 ps=90
 XMN20 B B SNR SNR sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=70 ps=90
-XMP19 A A SPR SPR sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=35 as=38 pd=266 ps=288
-XMP20 B B SPR SPR sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=35 as=38 pd=266 ps=288
+XMP19 A A SPR VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=35 as=38 pd=266 ps=288
+XMP20 B B SPR VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=35 as=38 pd=266 ps=288
 
 .ends pairs

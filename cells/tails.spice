@@ -10,7 +10,10 @@ XMN09 SNS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=4 ad=3.5 as=5.2 pd=2
 
 * P tail: 2Ip, W/L = 100 for the same Vdsat with the lower hole mobility
 XMP03 SP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=4 nf=40 ad=58 as=61 pd=450 ps=470
-* P sense tail: ten fingers of ten microns, one quarter of MP03
-XMP09 SPS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=4 nf=10 ad=14.5 as=17.4 pd=115 ps=135
+* P sense tail: ten fingers of nine microns, 0.9/4 of MP03
+* the P converter replicas' well at VDD lowers their slope factor about 5 %, which made them the
+* stronger converter: gmT with the P pair alone fell to 3 % under the middle at tt, 27 C and 11 % at
+* ff_hot_reshigh, 85 C; 0.9/4 gives 1.6 % over and 6.6 % under, as flat as before at the hot end
+XMP09 SPS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=4 nf=10 ad=13 as=15.6 pd=104 ps=122
 
 .ends tails

@@ -29,8 +29,8 @@ DEVICES = {
         ("MPS2", "pfet_01v8_lvt", 240, 1, 12, "DPS", "INN", "SPS", "SPS"),
         ("MN19", "nfet_01v8_lvt", 60, 1, 6, "A", "A", "SNR", "SNR"),
         ("MN20", "nfet_01v8_lvt", 60, 1, 6, "B", "B", "SNR", "SNR"),
-        ("MP19", "pfet_01v8_lvt", 240, 1, 12, "A", "A", "SPR", "SPR"),
-        ("MP20", "pfet_01v8_lvt", 240, 1, 12, "B", "B", "SPR", "SPR"),
+        ("MP19", "pfet_01v8_lvt", 240, 1, 12, "A", "A", "SPR", "VDD"),
+        ("MP20", "pfet_01v8_lvt", 240, 1, 12, "B", "B", "SPR", "VDD"),
     ],
 }
 
@@ -177,7 +177,7 @@ def blocks(units, lg, mirror=False):
     return [units[sum(sizes[:i]):sum(sizes[:i + 1])] for i in range(k)]
 
 
-def draw_block(dr, dev, units, side, body, dx0, y0, wf, lg, diff_imp, top_y, bot_y, bus_y, to_bus):
+def draw_block(dr, dev, units, side, source, dx0, y0, wf, lg, diff_imp, top_y, bot_y, bus_y, to_bus):
     """One diffusion: dummy, the units, dummy; gate strips of each device along it."""
     pitch = lg + SD
     dx1 = dx0 + SD + (2 * len(units) + 2) * pitch
@@ -215,7 +215,7 @@ def draw_block(dr, dev, units, side, body, dx0, y0, wf, lg, diff_imp, top_y, bot
             g = gates[k - 1]
             to_bus(dev[g][5], side[g], x)
         else:
-            to_bus(body, "bot", x)
+            to_bus(source, "bot", x)
     # join each device's gates in poly and li1
     for name in dict.fromkeys(units):
         gy = top_y if side[name] == "top" else bot_y
@@ -231,7 +231,8 @@ def draw_row(dr, devices, segments, bottom, iso=False):
     segments: [(kind, body, [device of each drain unit], mirror)]. A segment is one well: taps
     between diffusion blocks, each block a dummy, its units (a drain between two gates, sources
     shared) and a dummy. The first device of a segment has its gate strip and drain bus above
-    the row, the second below; sources go below.
+    the row, the second below; sources go below. The taps go to the body net, which is the
+    sources' net except for a p segment whose well sits at VDD.
     """
     dev = {d[0]: d for d in devices}
     w = {dev[u][2] / dev[u][4] for s in segments for u in s[2]}
@@ -245,14 +246,16 @@ def draw_row(dr, devices, segments, bottom, iso=False):
     for kind, body, units, mirror in segments:
         order = list(dict.fromkeys(units))
         side = {order[0]: "top"} | ({order[1]: "bot"} if len(order) > 1 else {})
+        source = dev[order[0]][7]
         for name in order:
             d = dev[name]
-            assert d[7] == body and d[8] == body, "sources on the body net"
+            assert d[7] == source and d[8] == body, "one source net and one body net a segment"
+            assert body == source or (kind, body) == ("p", "VDD"), "a well apart from its sources only at VDD"
             nets = top_nets if side[name] == "top" else bot_nets
             nets += [n for n in (d[6], d[5]) if n not in nets]
-        bot_nets += [body] if body not in bot_nets else []
+        bot_nets += [n for n in dict.fromkeys((source, body)) if n not in bot_nets]
         parts = blocks(units, lg, mirror)
-        plan.append((kind, body, parts, side, x))
+        plan.append((kind, body, source, parts, side, x))
         x += TAP + sum(2 * TAP_GAP + SD + (2 * len(b) + 2) * pitch + TAP for b in parts)
         x += 2 * WELL_MARGIN + 1.4
     row_x1 = x - 2 * WELL_MARGIN - 1.4
@@ -271,7 +274,7 @@ def draw_row(dr, devices, segments, bottom, iso=False):
         y = bus_y.get((side, net), bus_y.get(("bot" if side == "top" else "top", net)))
         dr.riser(x, y0 + wf if y < y0 else y0, y)
 
-    for kind, body, parts, side, sx in plan:
+    for kind, body, source, parts, side, sx in plan:
         diff_imp, tap_imp = ("psdm.drawing", "nsdm.drawing") if kind == "p" else ("nsdm.drawing", "psdm.drawing")
         # place the diffusions between taps
         taps, x = [sx], sx + TAP
@@ -280,8 +283,8 @@ def draw_row(dr, devices, segments, bottom, iso=False):
             x = dx0 + SD + (2 * len(units) + 2) * pitch + TAP_GAP
             taps.append(x)
             x += TAP
-            draw_block(dr, dev, units, side, body, dx0, y0, wf, lg, diff_imp, top_y, bot_y, bus_y, to_bus)
-        # tie the well to the sources at every tap
+            draw_block(dr, dev, units, side, source, dx0, y0, wf, lg, diff_imp, top_y, bot_y, bus_y, to_bus)
+        # tie the well to its body net at every tap
         for tx in taps:
             dr.box("tap.drawing", tx, y0, tx + TAP, y0 + wf)
             dr.box(tap_imp, tx - 0.125, y0 - 0.125, tx + TAP + 0.125, y0 + wf + 0.125)
@@ -369,8 +372,9 @@ def pairs(dr):
     # interleave each pair ABBA in its own well: a linear gradient moves both devices alike
     # split the P input pair in two rows, ABBA over BAAB: cancels the gradient across the rows too
     # keep replicas apart from their pairs: one well a body net, N wells isolated over deep n-well
+    # the P converter replicas' well at VDD: tied to SPR, their Vsd = Vsg fell to 1.2 Ut at ff, 85 C
     rows = [("p", "SP", "MP01", "MP02", False, 2), ("n", "SN", "MN01", "MN02", True, 1),
-            ("p", "SPR", "MP19", "MP20", False, 1), ("n", "SNR", "MN19", "MN20", True, 1),
+            ("p", "VDD", "MP19", "MP20", False, 1), ("n", "SNR", "MN19", "MN20", True, 1),
             ("p", "SPS", "MPS1", "MPS2", False, 1), ("n", "SNS", "MNS1", "MNS2", True, 1)]
     outlines, y = [], 0.0
     for kind, body, a, b, iso, count in rows:
