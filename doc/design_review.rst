@@ -117,7 +117,7 @@ estimated wire loads; the R3 figures are on Magic's own netlist of each leaf.
      - high
      - the comparator's Ib from ib_ptat (n Ut ln 4 over a res_high_po of the Rref kind), so G = gmf Rref and x hold over temperature; the P converter replicas' n-well at VDD, so they stay in saturation hot on the ff process, and the P sense tail at 0.9/4 to level gmT between the rails again
      - drift bench: trim at 27 C and 1.8 V, every code at -20 C and 85 C, five corners; row review_r5_trimmed_drift (+/-5 %)
-     - 14.1 % at ff_hot_reshigh in the run above; 6.35 % there, 5.69 % at tt, 5.98 % at ss_cold, 4.51 % at ff_hot and 3.50 % at ss_cold_reslow with the replicas' well at VDD (signoff sim drift, each corner; pending): Rref 3.2 %, sense mirrors 1.2 %, P replicas' slope factor 1 % (design failures document)
+     - 14.1 % at ff_hot_reshigh in the run above; 6.35 % there, 5.69 % at tt, 5.98 % at ss_cold, 4.51 % at ff_hot and 3.50 % at ss_cold_reslow with the replicas' well at VDD (signoff sim drift on commit e37b8ad, each corner; pending): Rref 3.2 %, sense mirrors 1.2 %, P replicas' slope factor 1 % (design failures document)
    * - R6
      - input noise was judged at VDD/2 only; 1/f noise of the fold mirror dominates
      - medium

@@ -176,61 +176,64 @@ common mode 0.9 V, extracted leaves, every MOSFET's current, Vgs, Vds and Vth pr
 bench) gives gmT 99.6 uA/V at 27 C and 86.4 uA/V at 85 C, while the tails stay at 3.98 and 3.96 uA where
 weak inversion needs about 15 % more. Off devices are not it: the range switches in dyn_bias and comp_bias
 carry 14 pA, those in comp_sum 10 fA, ib_ptat's start-up injector 2 pA. The diode-connected P converter
-replicas MP19/MP20 are: their Vsg, which is their Vsd, is 37 and 98 mV at 85 C (152 and 206 mV at 27 C),
-1.2 and 3.2 Ut, so the drain term 1 - exp(-Vsd/Ut) of the weak-inversion current is 0.70 and 0.96. The
-drain-side current left in them is I0 exp(-(n-1) Vsg/(n Ut)), I0 the current of the W/L = 240 lvt pfet at
-Vgs = 0: a fixed current, about 0.1 uA at ff, 85 C and a few nA at 27 C, and the higher codes lift Vsg
-by n Ut ln 2 a doubling. It makes the P converter's split steeper than its pair's: the replicas' slope
-factor read from ln(I19/I20) against V_AB fell 28 % (1.71 to 1.24) against 7 % for the P pair's gm/Id, so
-the loop saw the P converter 24 % too strong and held the tails. With the replica gates lifted 0.2 V over
-their drains by ideal sources the same operating point falls 5.2 % instead of 13.2 %.
-The rest of the fall, split the same way at tt (100 uA/V, trim 7): Rref +3.25 % (-3.2 %); tanh(x)/x
-+0.9 % (N) and -1.2 % (P), about nothing together; the replicas' currents rise 1.2 % (N) and 1.4 % (P)
-against their tails (-1.2 % of gmT), mostly in the sense mirrors of gm_sense, MP12 to MP13 and MN12 to
-MN13, which copy 11 % and 8 % high through DIBL across 0.83 and 0.40 V of Vds difference and more as the
-diodes' Vsd falls hot (ff_hot_reshigh: 12.4 to 13.9 % and 8.8 to 10.3 % from 27 to 85 C); and the P
-replicas' slope factor falls 2 to 3 % more than the P pair's (-1 %). With ideal copies of the sense currents as well the operating point falls
-4.3 % (tt) and 4.4 % (ff_hot_reshigh), of which 3.2 % is Rref.
-Attempt 1: MP19/MP20 in an n-well at VDD (cells/pairs.spice; layout/core.py ties the row's taps to VDD
-and keeps the sources on SPR; extracted again), so back bias lifts their Vsg above 0.2 V at every corner.
-Drift: tt +2.85 +3.12 +3.16, -5.76 -5.15 -4.81; ff_hot_reshigh +2.94 +3.37 +3.55, -6.77 -5.83 -5.26.
-Not kept alone: back bias lowers the replicas' slope factor about 5 % (1.71 to 1.63, ff_hot_reshigh,
-27 C), so the P converter became the stronger one: gmT with the P pair alone against the middle fell from
-0.983 to 0.969 at tt, 27 C and from 0.931 to 0.888 at ff_hot_reshigh, 85 C (operating points by hand,
-trim 8, 100 uA/V, common mode 0.05 and 0.9 V), which would have cost about 4 points of gmt_flat at
-ff_hot_reshigh; and the part's trim code there moved to 15, the last.
-Attempt 2: attempt 1, and cascodes on MP13 and MN13 whose gates sit one diode Vsg and one cascode Vsg
-from the rail (MPD1, MND1 the sense diodes at a quarter of the current, MPD2, MND2 the cascodes at a
-quarter width), so each copy's Vds follows its diode's within 30 mV; Rs 86.6 kOhm for the 7 % that the
-exact copies added to gmT. Drift: tt +3.66 +2.64 +1.79, -3.33 -4.03 -4.60 (met); ff_hot_reshigh +2.65
-+1.71 +0.93, -4.94 -5.50 -5.96. Not kept: gmt_flat at ff_hot_reshigh read 14.5, 12.4 and 11.1 % (gm bench,
-was 7.95 % at 100 uA/V). The mirrors' excess fell with current (11.1, 9.5 and 8.4 % on the N side at
-100, 150 and 200 uA/V, tt, 27 C), and so had been lifting gmT wherever the replicas carry more current:
+replicas MP19/MP20 are the cause: their Vsg, which is their Vsd, is 37 and 98 mV at 85 C (152 and 206 mV
+at 27 C), 1.2 and 3.2 Ut, so the drain term 1 - exp(-Vsd/Ut) of the weak-inversion current is 0.70 and
+0.96. The drain-side current left in them is I0 exp(-(n-1) Vsg/(n Ut)), I0 the current of the W/L = 240
+lvt pfet at Vgs = 0: a fixed current, by these figures about 0.1 uA at ff, 85 C and a few nA at 27 C, and
+the higher codes lift Vsg by n Ut ln 2 a doubling. It makes the P converter's split steeper than its
+pair's: the replicas' slope factor read from ln(I19/I20) against V_AB fell 28 % (1.71 to 1.24) against 7 %
+for the P pair's gm/Id, so the loop saw the P converter 24 % too strong and held the tails. With the
+replica gates lifted 0.2 V over their drains by ideal sources the same operating point falls 5.2 % instead
+of 13.2 %.
+The rest of the fall, split the same way at tt (100 uA/V, trim 7): Rref +3.25 % (-3.2 %); tanh(x)/x +0.9 %
+(N) and -1.2 % (P), about nothing together; the replicas' currents rise 1.2 % (N) and 1.4 % (P) against
+their tails (-1.2 % of gmT), mostly in the sense mirrors of gm_sense, MP12 to MP13 and MN12 to MN13, which
+copy 11 % and 8 % high through DIBL across 0.83 and 0.40 V of Vds difference and more as the diodes' Vsd
+falls hot (ff_hot_reshigh: 12.4 to 13.9 % and 8.8 to 10.3 % from 27 to 85 C); and the P replicas' slope
+factor falls 2 to 3 % more than the P pair's (-1 %). With the replicas' well at VDD (attempt 1) and ideal
+copies of the sense currents the operating point falls 4.3 % (tt) and 4.4 % (ff_hot_reshigh), of which 3.2
+% is Rref.
+Attempt 1: MP19/MP20 in an n-well at VDD (cells/pairs.spice; layout/core.py ties the row's taps to VDD and
+keeps the sources on SPR; extracted again), so back bias lifts their Vsg above 0.2 V at every corner.
+Drift (signoff sim drift on commit c64714e with this change): tt +2.85 +3.12 +3.16, -5.76 -5.15 -4.81;
+ff_hot_reshigh +2.94 +3.37 +3.55, -6.77 -5.83 -5.26. Not kept alone: back bias lowers the replicas' slope
+factor about 5 % (1.71 to 1.63, ff_hot_reshigh, 27 C), so the P converter became the stronger one: gmT
+with the P pair alone against the middle fell from 0.983 to 0.969 at tt, 27 C and from 0.931 to 0.888 at
+ff_hot_reshigh, 85 C (operating points by hand, trim 8, 100 uA/V, common mode 0.05 and 0.9 V), which would
+have cost about 4 points of gmt_flat at ff_hot_reshigh; and the part's trim code there moved to 15, the
+last.
+Attempt 2: attempt 1, and cascodes on MP13 and MN13 whose gates sit one diode Vsg and one cascode Vsg from
+the rail (MPD1, MND1 the sense diodes at a quarter of the current, MPD2, MND2 the cascodes at a quarter
+width), so each copy's Vds follows its diode's within 30 mV; Rs 86.6 kOhm for the 7 % that the exact
+copies added to gmT. Drift (the same way): tt +3.66 +2.64 +1.79, -3.33 -4.03 -4.60 (met); ff_hot_reshigh
++2.65 +1.71 +0.93, -4.94 -5.50 -5.96. Not kept: gmt_flat at ff_hot_reshigh read 14.5, 12.4 and 11.1 % (gm
+bench, was 7.95 % at 100 uA/V). The mirrors' excess fell with current (11.1, 9.5 and 8.4 % on the N side
+at 100, 150 and 200 uA/V, tt, 27 C), and so had been lifting gmT wherever the replicas carry more current:
 at the higher codes and at the rails, where one converter carries it all. Without it gmT falls about 1.5 %
-a doubling of current density, because the replicas' slope factor rises in moderate inversion and
-x = V_AB/(2 n Ut) falls: from 100 to 200 uA/V at tt, 27 C with exact copies, n of the N replicas +3.3 %,
-of the P replicas +7.8 %, tanh(x)/x +1.3 and +2.0 %, gmT times 1.971 for Rref halved.
+a doubling of current density, because the replicas' slope factor rises in moderate inversion and x =
+V_AB/(2 n Ut) falls: from 100 to 200 uA/V at tt, 27 C with exact copies, n of the N replicas +3.3 %, of
+the P replicas +7.8 %, tanh(x)/x +1.3 and +2.0 %, gmT times 1.971 for Rref halved.
 A level shift of the replica gates by a pfet source follower (one unit a side, from A and B) was tried on
 the operating point only: at ss_cold, 1.62 V, 200 uA/V the follower's 0.65 V of Vsg put SPR at VDD and
 MP18 out of saturation, and the loop ran to its clamp.
 Attempt 3, kept: attempt 1 with the P sense tail MP09 at 0.9/4 of MP03 (w 100 to 90 um; 0.95 left the P
-pair alone at 0.910 of the middle at ff_hot_reshigh, 0.88 put the N pair alone at 0.970 at tt) and Rs
-82.3 kOhm, which brings the trim codes back to 7 (tt) and 14 (ff_hot_reshigh). Drift: tt +2.22 +2.48
-+2.55, -5.69 -5.13 -4.84; ff_hot_reshigh +2.71 +3.17 +3.40, -6.35 -5.45 -4.89; ss_cold +1.48 +1.66 +1.72,
--5.98 -5.45 -5.16; ss_cold_reslow +3.47 +3.50 +3.44, -3.26 -2.86 -2.62; ff_hot +4.16 +4.42 +4.51,
--4.28 -3.60 -3.22. The trim codes are those of commit c64714e at tt, ff_hot_reshigh, ss_cold and
-ss_cold_reslow (7, 14, 12, 1). gmt_flat at 100, 150, 200 uA/V, against c64714e in brackets (gm bench):
-ff_hot_reshigh 7.89, 5.62, 4.18 % (7.95, 7.03, 6.34); tt 2.53, 2.68, 2.94 % (1.52, 1.50, 1.64); ss_cold
-4.85, 5.01, 5.41 % (3.29, 3.78, 3.67); ss_cold_reslow 4.94, 5.55, 5.79 % (3.89, 3.80, 3.75); ff_hot
-3.13, 1.68, 2.03 %; overlap 847 mV at least. Follower: ugf 2.13 MHz (ff_hot_reshigh, VDD-0.1 V) and
-2.52 MHz (tt), pm 72.1 and 63.5 deg; gm_loop_pm 61.1 and 60.3 deg; startup 10.5 and 11.6 us; margins at
-tt, ff_hot_reshigh, ss_cold and ss_cold_reslow: replica tails 156 mV at least, MS1/MS2 63.2 % at least,
-the P pair 39.6 mV at ff_hot_reshigh (36.5 before); pairs and rref sign-offs pass (DRC, LVS, pairs offset
-0.349 mV, tap ratio 0.016 %). trim_err was not run.
-The row stays open: at 150 uA/V, mid-rail, ff_hot_reshigh, 27 to 85 C, Rref takes 3.2 %, the sense
-mirrors 1.2 % and the P replicas' slope factor about 1 %. All sky130 resistors rise hot, so Rref's part
-can only be met by a loop term that rises as much; the sense mirrors need exact copies and, with them,
-a smaller V_AB or another cure for the current-density term that attempt 2 uncovered.
+pair alone at 0.910 of the middle at ff_hot_reshigh, 0.88 put the N pair alone at 0.970 at tt) and Rs 82.3
+kOhm, which brings the trim codes back to 7 (tt) and 14 (ff_hot_reshigh); commit e37b8ad. Drift (signoff
+sim drift on e37b8ad): tt +2.22 +2.48 +2.55, -5.69 -5.13 -4.84; ff_hot_reshigh +2.71 +3.17 +3.40, -6.35
+-5.45 -4.89; ss_cold +1.48 +1.66 +1.72, -5.98 -5.45 -5.16; ss_cold_reslow +3.47 +3.50 +3.44, -3.26 -2.86
+-2.62; ff_hot +4.16 +4.42 +4.51, -4.28 -3.60 -3.22. The trim codes are those of commit c64714e at tt,
+ff_hot_reshigh, ss_cold and ss_cold_reslow (7, 14, 12, 1). On the same tree, gmt_flat at 100, 150, 200
+uA/V, against c64714e in brackets (gm bench): ff_hot_reshigh 7.89, 5.62, 4.18 % (7.95, 7.03, 6.34); tt
+2.53, 2.68, 2.94 % (1.52, 1.50, 1.64); ss_cold 4.85, 5.01, 5.41 % (3.29, 3.78, 3.67); ss_cold_reslow 4.94,
+5.55, 5.79 % (3.89, 3.80, 3.75); ff_hot 3.13, 1.68, 2.03 %; overlap 847 mV at least. Follower: ugf 2.13
+MHz (ff_hot_reshigh, VDD-0.1 V) and 2.52 MHz (tt), pm 72.1 and 63.5 deg; gm_loop_pm 61.1 and 60.3 deg;
+startup 10.5 and 11.6 us; margins at tt, ff_hot_reshigh, ss_cold and ss_cold_reslow: replica tails 156 mV
+at least, MS1/MS2 63.2 % at least, the P pair 39.6 mV at ff_hot_reshigh (36.5 in the run of b8afd82);
+pairs and rref sign-offs pass (DRC, LVS, pairs offset 0.349 mV, tap ratio 0.016 %). trim_err was not run.
+The row stays open: at 150 uA/V, mid-rail, ff_hot_reshigh, 27 to 85 C, Rref takes 3.2 %, the sense mirrors
+1.2 % and the P replicas' slope factor about 1 %. All sky130 resistors rise hot, so Rref's part can only
+be met by a loop term that rises as much; the sense mirrors need exact copies and, with them, a smaller
+V_AB or another cure for the current-density term that attempt 2 uncovered.
 
 ## An rref_taps port past the 100th turned into a parameter
 
