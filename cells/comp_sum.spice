@@ -42,8 +42,8 @@ XMN54 VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.6 
 * mirror load; P is the loop's dominant node
 * 128 um2 halves its share of gmT mismatch (1 mV of Vt is 1 % of gmT); more area moves the X1
 * pole under 1 MHz, too near the loop's crossover
-XML1 X1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.3 as=4.6 pd=9.2 ps=18.4
-XML2 P X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.3 as=4.6 pd=9.2 ps=18.4
+XML1 X1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=8 pd=16.6 ps=34
+XML2 P X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=8 pd=16.6 ps=34
 * Cgm to VDD, since MP25 reads P against VDD; 8.5 pF puts the crossover near 150 kHz with V_AB at 55 mV
 XCGM VDD P sky130_fd_pr__cap_mim_m3_1 w=65 l=65
 
