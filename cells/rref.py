@@ -11,9 +11,10 @@ import numpy as np
 # string resistance at trim code 8, one string (ohm)
 # the corner means run from -13.5 % (ff_hot_reshigh) to +21 % (ss_cold_reslow) untrimmed; 80.6 kOhm
 # lifts both by 1 %, which leaves the two crossed corners equal room in the -20 % to +17.5 % range;
-# 82.3 kOhm (2.1 % more) since the P replicas' well at VDD and the P sense tail at 0.9/4 together
-# raised gmT 2.1 % at tt, 27 C
-RS = 82.3e3
+# 84.0 kOhm since the P replicas' well at VDD, the P sense tail at 0.9/4 and the fold's self-cascode
+# levels together raised gmT about 4 %, 2 % more than 82.3 kOhm took back (trim_err 6.14 % at
+# ss_cold_reslow in the clean-clone run of c6c3b8c, whose sample codes predicted 4.2 % at 84.0)
+RS = 84.0e3
 
 # trim law: tap k at RS / (1 + STEP (k - 8))
 STEP = 0.025
