@@ -35,6 +35,27 @@ gmT = 4/Rref divided by tanh(x)/x, x = V_AB/(2 n Ut), which the reference string
 | RNG[1:0] | static | 00 = 100, 01 = 150, 10 = 200 uA/V; 11 decodes as 150 |
 | TRIM[3:0] | static | code k multiplies gmT by 1 + 0.025 (k - 8) |
 
+## Decoder codes
+
+rtl/rref_decoder.sv is combinational: RNG[1:0] and TRIM[3:0] give SEL[47:0], which close taps of the
+Rref strings, and REN[1:0], which add comparator Ib units (Ib = 5, 7.5, 10 uA). Each side of Rref has four
+identical strings; sel[k] closes tap k of strings 1 and 2, sel[16+k] of string 3 and sel[32+k] of string 4.
+Every code closes tap k = TRIM of each connected string and opens every other select line.
+
+| RNG | gmT | strings connected | SEL lines closed for TRIM = k | REN[1:0] |
+|---|---|---|---|---|
+| 00 | 100 uA/V | 1, 2 | sel[k] | 00 |
+| 01 | 150 uA/V | 1, 2, 3 | sel[k], sel[16+k] | 01 |
+| 10 | 200 uA/V | 1, 2, 3, 4 | sel[k], sel[16+k], sel[32+k] | 11 |
+| 11 | 150 uA/V (reserved) | 1, 2, 3 | sel[k], sel[16+k] | 01 |
+
+Tap k (0 to 15) sits at R_s/(1 + 0.025 (k - 8)) of its string, so TRIM = k multiplies gmT by
+1 + 0.025 (k - 8). ren[0] adds the third Ib unit (150 and 200 uA/V), ren[1] the fourth (200 uA/V). Once
+RNG and TRIM are driven, no output is X or Z, whatever state the pins came up in. The reference model in
+benches/decoder.py is this table; `signoff sim signoff/bulrail.toml decoder` compares every output bit of
+the RTL and of its d_cosim wrapper with it at all 64 codes (decoder.failures), and settles every code from
+unknown and from floating pins in Icarus (decoder.unknown_outputs).
+
 ## Results
 
 The worst value over the five corners comes from the clean-clone run of `bash .ci/run` on commit b8afd82
