@@ -5,7 +5,7 @@ CONFIG := signoff/bulrail.toml
 BUILD := build
 TOOLS := ngspice iverilog vvp signoff $(PYTHON)
 
-.PHONY: all tools rtl generated layout extracted decoder pytest signoff sim crossings sensitivity test clean
+.PHONY: all tools rtl generated layout extracted decoder flow pytest signoff sim crossings sensitivity test clean
 
 all: rtl
 
@@ -53,6 +53,10 @@ decoder: | tools
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -o $(BUILD)/rref_decoder_tb.vvp -s rref_decoder_tb tb/rref_decoder_tb.sv rtl/rref_decoder.sv
 	vvp -n $(BUILD)/rref_decoder_tb.vvp
+
+# the decoder through the kit's stock OpenROAD flow into build/flow, with its violations and slack
+flow:
+	$(PYTHON) flow/flow.py
 
 # the project's own tests
 pytest: | tools
