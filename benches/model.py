@@ -135,9 +135,9 @@ def loop_tables(head, level_a, vdd, ut):
     return points
 
 
-def replica_fits(head, level_a, tail, v_ab, ut):
+def replica_fits(head, level_a, tail, v_ab, ut, label):
     """Each replica kind's slope factor and gds against its tail current, from its I-V."""
-    _, folder = spicerun.run("model_replicas.sp", {"va": level_a, "inom": tail, "vab": v_ab}, head, "model_replicas")
+    _, folder = spicerun.run("model_replicas.sp", {"va": level_a, "inom": tail, "vab": v_ab}, head, label)
     table = read_columns(folder / "replicas.dat", ("kind", "tail", "vdiff", "chord"))
     fits = []
     for which in (0, 1):
@@ -180,18 +180,24 @@ def main():
     print(f"dv_mv = {comparator['dv'] * 1e3:.5g}")
     print(f"gmf2_us = {comparator['gmf2'] * 1e6:.5g}")
 
-    # loop blocks over common mode, then each replica kind around the currents that they carry
+    # loop blocks over common mode, then each replica kind around the currents that it carries
     points = loop_tables(head, comparator["level_a"], vdd, ut)
     middle = points[len(points) // 2]
     centre = np.sqrt(CONTROLS[0] * CONTROLS[-1])
-    tail = 0.5 * (middle["conv_n"](centre) + middle["conv_p"](centre)) * 2
-    replicas_n, replicas_p = replica_fits(head, comparator["level_a"], tail, v_ab_estimate, ut)
+    tail = 0.5 * (middle["conv_n"](centre) + middle["conv_p"](centre))
+    for label in ("model_replicas", "model_replicas_centred"):
+        replicas_n, replicas_p = replica_fits(head, comparator["level_a"], tail, v_ab_estimate, ut, label)
 
-    # predict gmT at each common mode
-    predicted = []
-    for point in points:
-        value, gm_n, gm_p, control, v_ab = gmt.loop_gmt(point, comparator, replicas_n, replicas_p, ut)
-        predicted.append((point["cm"], value, gm_n, gm_p, control, v_ab))
+        # predict gmT at each common mode
+        predicted = []
+        for point in points:
+            value, gm_n, gm_p, control, v_ab = gmt.loop_gmt(point, comparator, replicas_n, replicas_p, ut)
+            predicted.append((point["cm"], value, gm_n, gm_p, control, v_ab))
+
+        # centre the replica currents on those of the balance, once
+        carried = [point[kind](row[4]) for point, row in zip(points, predicted) for kind in ("conv_n", "conv_p")]
+        carried = [current for current in carried if current > 0.05 * max(carried)]
+        tail = float(np.sqrt(min(carried) * max(carried)))
 
     # the transistors at the same corner
     cm, simulated = transistor_sweep(head, vdd)
