@@ -478,3 +478,14 @@ currents by up to 0.7 % there, so the 1 % band was crossed at the very end.
 Fix: gear integration with a 1 us largest step, the final values as the mean of the last 10 us, and the end
 state compared with a reference copy at its operating point. The clean-clone run of commit ef1af5f then
 gave 3.7 to 17.6 us.
+
+## The gmT model missed the transistors by 5.2 % at ss_cold
+
+Seen in signoff sim model at each corner: model.err_pct 2.33 % at tt, 5.19 % at ss_cold, 1.74 % at ff_hot,
+2.68 % at ss_cold_reslow and 0.95 % at ff_hot_reshigh, against 3 %. At ss_cold the model reads 5.2 % under
+the transistors with the P pair alone (0.05 to 0.3 V), 1.6 % under with the N pair alone and 0.6 % over in
+the middle.
+Cause: not found yet. The P side's balance at -20 C lacks a term; the P replicas' slope factor and gds,
+fitted from their own I-V with ideal tails at the comparator's level, and the P sense path are the suspects.
+A first cut that fitted the replicas at currents twice those of the balance gave 2.74 % at tt; centring the
+replicas' I-V on the converter currents of the balance brought tt to 2.33 % and the mean to 0.01 %.
