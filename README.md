@@ -58,7 +58,7 @@ unknown and from floating pins in Icarus (decoder.unknown_outputs).
 
 ## Results
 
-The worst value over the five corners comes from the clean-clone run of `bash .ci/run` on commit b8afd82
+The worst value over the five corners comes from the clean-clone run of `bash .ci/run` on commit 149ae82
 (build/signoff/bulrail/spec/table.md): tt; ss_cold (ss, -20 C, 1.62 V, passives high); ff_hot (ff, 85 C,
 1.98 V, passives low); ss_cold_reslow and ff_hot_reshigh, the same with the passives crossed. The drawn
 leaves (pairs, comparator and rref) are simulated from their extracted views, Magic's netlist with each
@@ -68,28 +68,35 @@ row of their own on Magic's netlist (signoff/pairs.toml, comparator.toml, rref.t
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| gmT flat over 0.05 V to VDD-0.05 V (gmt_flat) | <= 8 % | 7.95 % | ff_hot_reshigh 100 uA/V | met, 0.05 points under the limit |
-| mean gmT after the one trim, 20 samples a corner (trim_err) | <= 5 % | 3.69 % | ss_cold_reslow sample 9 | met |
-| follower UGF after trim, 150 uA/V (ugf) | >= 2 MHz | 2.06 MHz | ff_hot_reshigh vdd-0.1 | met |
-| follower phase margin, every range code (pm) | >= 55 deg | 60.3 deg | ss_cold_reslow vdd/2 | met |
-| gm-control loop phase margin (gm_loop_pm) | >= 45 deg | 52.4 deg | ff_hot vdd/2 | met |
-| input offset sigma, 30 samples, seven common modes (offset_sigma) | <= 4 mV | 1.57 mV | ss_cold 0.05, sigma of 30 samples | met, all 630 runs |
-| supply current (idd) | <= 320 uA | 261 uA | tt | met |
-| pair overlap (overlap) | >= 50 mV | 848 mV | ss_cold_reslow 200 uA/V | met |
-| output-pair gm (gm_out) | >= 0.8 mS | 1.87 mS | ff_hot_reshigh | met |
-| whole circuit tracking with its decoder (job) | <= 10 mV | 1.78 mV | ff_hot_reshigh | met |
+| gmT flat over 0.05 V to VDD-0.05 V (gmt_flat) | <= 8 % | 5.76 % | ss_cold_reslow 200 uA/V | met |
+| mean gmT after the one trim, 20 samples a corner (trim_err) | <= 5 % | 4.22 % | ff_hot_reshigh sample 12 | met |
+| follower UGF after trim, 150 uA/V (ugf) | >= 2 MHz | 2.17 MHz | ff_hot_reshigh vdd-0.1 | met |
+| follower phase margin, every range code (pm) | >= 55 deg | 61.9 deg | ff_hot vdd/2 | met |
+| gm-control loop phase margin (gm_loop_pm) | >= 45 deg | 53.4 deg | ff_hot vdd/2 | met |
+| input offset sigma, 30 samples, seven common modes (offset_sigma) | <= 4 mV | 1.61 mV | ss_cold 0.05, sigma of 30 samples | met, all 630 runs |
+| supply current (idd) | <= 320 uA | 278 uA | tt | met |
+| pair overlap (overlap) | >= 50 mV | 849 mV | ss_cold_reslow 200 uA/V | met |
+| output-pair gm (gm_out) | >= 0.8 mS | 2.42 mS | ff_hot_reshigh | met |
+| whole circuit tracking with its decoder (job) | <= 10 mV | 1.53 mV | ff_hot_reshigh | met |
 | the same at tt alone (job_typical) | <= 10 mV | 1.1 mV | tt | met |
-| start-up (startup) | <= 100 us | 19.4 us | ss_cold 0.05 | met |
-| open-loop gain (aol, stretch) | >= 80 dB | 83.5 dB | tt | met |
-| input noise at 10 kHz (noise, stretch) | <= 80 nV/rtHz | 112 nV/rtHz | ff_hot_reshigh | missed |
-| model agreement, decoder bench and reset, decoder flow | | | | not built yet (signoff/pending) |
+| start-up (startup) | <= 100 us | 20.1 us | ss_cold 0.05 | met |
+| open-loop gain (aol, stretch) | >= 80 dB | 82.6 dB | tt | met |
+| input noise at 10 kHz (noise, stretch) | <= 80 nV/rtHz | 106 nV/rtHz | ff_hot_reshigh | missed |
+| decoder against its code table, all 64 codes (decoder_bench) | 0 failures | 0 | tt | met |
+| decoder outputs known after power-up (decoder_reset) | 0 unknown bits | 0 | tt | met |
+| decoder routed with no violation (flow_violations) | 0 | 0 | tt, signoff sim on commit 93a19ec | met |
+| decoder setup slack, slow and fast corners, 5 % derate (flow_setup) | >= 0 ns | 3.48 ns | slow corner, signoff sim on commit 93a19ec | met |
+| decoder hold slack, the same (flow_hold) | >= 0 ns | 0.379 ns | fast corner, signoff sim on commit 93a19ec | met |
+| model against the transistors, gmT over common mode at 150 uA/V (model_agree) | <= 3 % | 5.19 % | ss_cold, signoff sim on commit 96148bd | missed (signoff/pending) |
 
-The design review's own rows (doc/design_review.rst) add the fold loss (10.4 % at ss_cold_reslow 200 uA/V, against 2 %),
-the trimmed drift from -20 to 85 C (14.1 % at ff_hot_reshigh, against 5 %), the flatness of every mismatch
-sample after its own trim (3.98 % at ff_hot sample 10), the follower's step response and the
-operating-point margins; the unmet ones are on signoff/pending with their causes in the design failures
-document. That run took 39 min 47 s on 8 cores and ended SIGNOFF OPEN for bulrail and SIGNOFF PASS for
-pairs, comparator and rref; it is inside 45 minutes and over the 30-minute aim (signoff/pending, ci_time).
+The design review's own rows (doc/design_review.rst) add the fold loss (10.1 % at ss_cold_reslow 200 uA/V, against 2 %),
+the trimmed drift from -20 to 85 C (6.24 % at ff_hot, against 5 %), the second-stage gain at the
+output extremes (5.06 at ff_hot, against 10), the flatness of every mismatch sample after its own
+trim (6.93 % at ss_cold sample 15), the follower's step response and the operating-point margins; the unmet
+ones are on signoff/pending with their causes and attempts in the design failures document. That run took
+34 min 6 s on 8 cores, with other jobs sharing the machine, and ended SIGNOFF OPEN for bulrail and SIGNOFF
+PASS for pairs, comparator and rref. The flow and model rows came after that run; their figures are from
+the `signoff sim` runs named in the table.
 
 ![The drawn core: pairs, comparator and rref](doc/core_layout.png)
 
@@ -98,8 +105,9 @@ doc/core_layout.png is made by `python3 layout/plot.py` from `make layout`.
 ## Using it
 
 You need the machine's sign-off tool `signoff` (a tool the project depends on, not part of it), ngspice 45
-with the kit's models under PDK_ROOT (sky130A), Icarus Verilog, make, and Python 3 with numpy, pytest and
-klayout (klayout.db draws the core).
+with the kit's models under PDK_ROOT (sky130A), Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME (with
+its openroad and yosys), make, and Python 3 with numpy, scipy (the model), pytest and klayout (klayout.db
+draws the core).
 Only a last line `SIGNOFF PASS` from signoff is signed off; `SIGNOFF OPEN` means every failure is on
 signoff/pending, which lists each row, part and fault not yet met or built, with its reason.
 
@@ -110,6 +118,7 @@ signoff/pending, which lists each row, part and fault not yet met or built, with
 | `make layout` | draws pairs, comparator and rref into build/gds (never committed) |
 | `make extracted` | extracts the drawn leaves with Magic (`signoff extract`) and merges each device's fingers into the views that the amplifier's benches simulate (build/extracted/*.merged.spice) |
 | `make sensitivity` | gmT's slope against 1 mV at each loop device's gate, times that device's sigma(Vt), at typical: the mismatch budget by device and block, run by hand |
+| `make flow` | takes rtl/rref_decoder.sv through the kit's stock OpenROAD flow (sky130hd, slow and fast corners), as the sign-off's flow bench does |
 | `make crossings` | the quickest benches at the supply, temperature and passive crossings beyond the locked corners, run by hand |
 
 `bash .ci/run` installs the packages it needs and calls `make test`.
@@ -120,8 +129,10 @@ signoff/pending, which lists each row, part and fault not yet met or built, with
 |---|---|
 | cells/ | one SPICE subcircuit a block; amp.spice is the analog top, bulrail.spice adds the decoder |
 | layout/ | core.py draws pairs and comparator, rref.py the reference strings (klayout.db); merge.py merges the fingers of Magic's netlists; plot.py makes doc/core_layout.png |
-| rtl/, tb/ | the code decoder and its self-checking testbench |
-| benches/ | ngspice decks, the gm extractor, the trim procedure, the follower and sensitivity benches, and the configurations of the by-hand runs (crossings, sensitivity) |
+| rtl/, tb/ | the code decoder, its self-checking testbench and its power-up test |
+| flow/ | the decoder's OpenROAD flow: the ORFS configuration, its constraints and the script that reads its reports |
+| model/ | the gmT model at the loop's balance, fed by block simulations (benches/model.py) |
+| benches/ | ngspice decks, the gm extractor, the trim procedure, the follower, decoder, model and sensitivity benches, and the configurations of the by-hand runs (crossings, sensitivity) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | the project's own tests, their cases and the planted faults |
 | doc/ | the design review table (design_review.rst), the design failures and the picture of the drawn core |

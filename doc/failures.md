@@ -440,6 +440,20 @@ signoff sim of the trim bench on the tree of commit db7f2c4 at the crossed corne
 In the clean-clone run of commit b8afd82, whose mismatch draws differ because the tap-switch change took
 96 devices out of the draw order: trim_err 3.69 % at ss_cold_reslow sample 9.
 
+## trim_err 6.14 % at ss_cold_reslow after the replica-well and fold-level changes
+
+Seen in the clean-clone run of commit c6c3b8c (26 min 34 s, SIGNOFF FAIL): trim_err 6.14 % at
+ss_cold_reslow sample 11, whose untrimmed gmT read +29.4 %, beyond the -20 % of code 0; one other sample
+there also missed. The corner means of untrimmed gmT had moved to +24.3 % (ss_cold_reslow, codes 0 to 2)
+and -10.8 % (ff_hot_reshigh, codes 11 to 15), about 2 % above where Rs 80.6 kOhm had centred them.
+Cause: the P replicas' well at VDD, the P sense tail at 0.9/4 and the fold's self-cascode levels together
+raised gmT about 4 %, and Rs 82.3 kOhm had taken back only the 2.1 % that the first two gave at tt.
+Fix: Rs 84.0 kOhm. The samples of that run, each moved by the new Rs and given its nearest code again,
+predicted 4.2 % at worst, with 82.3 x 1.01 and x 1.03 both at 5.1 %. signoff sim of the trim bench on the
+tree of commit 1d01332 at the crossed corners (20 samples each): trim_err 4.22 % at worst (ff_hot_reshigh
+sample 12), met, over the 4 % design aim; review_r1_trimmed_flatness 6.57 % there (3.98 % in the run of
+b8afd82), from the wider flatness that the replica-well change left at the cold corners.
+
 ## The step bench's first floors were missed after the loop-bias change
 
 Seen in the same run: settling of the 10 mV step 1152 ns at ff_hot, 0.1 V, against a floor of 1100 ns, and a
