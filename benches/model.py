@@ -24,6 +24,10 @@ CM_STEP = 0.08
 # tails' control currents, a factor 2 apart, spanning both pairs on to one pair alone at every corner
 CONTROLS = (0.6e-6, 1.2e-6, 2.4e-6, 4.8e-6, 9.6e-6)
 
+# replica I-V reaches this factor beyond the smallest and largest currents of the balance
+SPAN_MARGIN = 1.25
+SPAN_ATTEMPTS = 3
+
 # O1 and O2 sit at the summing stage's cascode level
 CASCODE_LEVEL = 0.33
 
@@ -135,9 +139,10 @@ def loop_tables(head, level_a, vdd, ut):
     return points
 
 
-def replica_fits(head, level_a, tail, v_ab, ut, label):
-    """Each replica kind's slope factor and gds against its tail current, from its I-V."""
-    _, folder = spicerun.run("model_replicas.sp", {"va": level_a, "inom": tail, "vab": v_ab}, head, label)
+def replica_fits(head, level_a, low, high, v_ab, ut, label):
+    """Each replica kind's slope factor and gds against its tail current, from its I-V from low to high."""
+    _, folder = spicerun.run("model_replicas.sp", {"va": level_a, "ilow": low, "ihigh": high, "vab": v_ab},
+                             head, label)
     table = read_columns(folder / "replicas.dat", ("kind", "tail", "vdiff", "chord"))
     fits = []
     for which in (0, 1):
@@ -185,8 +190,10 @@ def main():
     middle = points[len(points) // 2]
     centre = np.sqrt(CONTROLS[0] * CONTROLS[-1])
     tail = 0.5 * (middle["conv_n"](centre) + middle["conv_p"](centre))
-    for label in ("model_replicas", "model_replicas_centred"):
-        replicas_n, replicas_p = replica_fits(head, comparator["level_a"], tail, v_ab_estimate, ut, label)
+    low, high = tail / 2, tail * 2
+    for attempt in range(SPAN_ATTEMPTS):
+        label = "model_replicas" if attempt == 0 else f"model_replicas_span{attempt}"
+        replicas_n, replicas_p = replica_fits(head, comparator["level_a"], low, high, v_ab_estimate, ut, label)
 
         # predict gmT at each common mode
         predicted = []
@@ -194,10 +201,15 @@ def main():
             value, gm_n, gm_p, control, v_ab = gmt.loop_gmt(point, comparator, replicas_n, replicas_p, ut)
             predicted.append((point["cm"], value, gm_n, gm_p, control, v_ab))
 
-        # centre the replica currents on those of the balance, once
+        # stop once the replica I-V spans every current of the balance, else widen it to them
         carried = [point[kind](row[4]) for point, row in zip(points, predicted) for kind in ("conv_n", "conv_p")]
         carried = [current for current in carried if current > 0.05 * max(carried)]
-        tail = float(np.sqrt(min(carried) * max(carried)))
+        if attempt > 0 and replicas_n.covers(carried) and replicas_p.covers(carried):
+            break
+        low, high = min(carried) / SPAN_MARGIN, max(carried) * SPAN_MARGIN
+    else:
+        raise ValueError(f"the replica I-V does not span the balance currents after {SPAN_ATTEMPTS} fits")
+    print(f"replica I-V spans {min(carried) * 1e6:.4g} to {max(carried) * 1e6:.4g} uA of the balance", flush=True)
 
     # the transistors at the same corner
     cm, simulated = transistor_sweep(head, vdd)

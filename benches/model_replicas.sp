@@ -1,6 +1,7 @@
-* model_replicas: chord current of each kind of converter replica against V_AB, at three tail currents
-.param va=0.7 inom=2u vab=35m
-.csparam inom={inom}
+* model_replicas: chord current of each kind of converter replica against V_AB, at five tail currents from ilow to ihigh
+.param va=0.7 ilow=1u ihigh=4u vab=35m
+.csparam ilow={ilow}
+.csparam ihigh={ihigh}
 .csparam vab={vab}
 .csparam va={va}
 
@@ -18,7 +19,7 @@ VA A 0 {va}
 VB B 0 {va}
 
 * replica tails: the kind under test at its current, the other kind idling at 1 nA
-ISNR SNR 0 {inom}
+ISNR SNR 0 {ilow}
 ISPR VDD SPR 1n
 
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=1e-15
@@ -27,16 +28,14 @@ ISPR VDD SPR 1n
 set num_threads=1
 set wr_vecnames
 
-* three tail currents, V_AB of 1 mV for the slope and the balance level and 1.5 times it for the shape
-let scales = vector(3)
-let scales[0] = 0.5
-let scales[1] = 1
-let scales[2] = 2
+* five tail currents a constant ratio apart, V_AB of 1 mV for the slope and the balance level and 1.5 times it for the shape
+let currents = 5
+let ratio = (ihigh/ilow)^(1/(currents - 1))
 let volts = vector(3)
 let volts[0] = 1e-3
 let volts[1] = vab
 let volts[2] = 1.5*vab
-let rows = 18
+let rows = 2*currents*3
 let kind = vector(rows)
 let tail = vector(rows)
 let vdiff = vector(rows)
@@ -45,8 +44,8 @@ let row = 0
 let which = 0
 while which < 2
   let level = 0
-  while level < 3
-    let current = inom*scales[level]
+  while level < currents
+    let current = ilow*ratio^level
     let current_n = 1e-9 + (current - 1e-9)*(which = 0)
     let current_p = 1e-9 + (current - 1e-9)*(which = 1)
     alter ISNR dc = $&current_n

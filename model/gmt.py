@@ -103,13 +103,24 @@ class Table:
 
 
 class Replicas:
-    """Each replica kind's slope factor and gds conductance against its tail current."""
+    """Each replica kind's slope factor and gds conductance against its tail current.
+
+    The slope factor of the chord is 1/(Ut gm/Id), and gm/Id falls as the inversion coefficient rises:
+    the quarter-scale P replicas run in moderate inversion at -20 C, where n rises by about 8 % for
+    each doubling of the tail. n(I) is linear in log I between the measured tails and holds its end
+    values beyond them, so the measured tails must span every current of the balance (covers()).
+    """
 
     def __init__(self, tails, slopes, conductances):
         order = np.argsort(tails)
         self.log_tails = np.log(np.asarray(tails, dtype=float)[order])
         self.slopes = np.asarray(slopes, dtype=float)[order]
         self.shares = np.asarray(conductances, dtype=float)[order] / np.asarray(tails, dtype=float)[order]
+
+    def covers(self, currents):
+        """True when every current lies within the measured tails."""
+        where = np.log(np.asarray(currents, dtype=float))
+        return bool(np.all(where >= self.log_tails[0] - 1e-9) and np.all(where <= self.log_tails[-1] + 1e-9))
 
     def __call__(self, tail):
         where = np.log(max(tail, 1e-30))

@@ -89,3 +89,16 @@ def test_input_noise_of_one_pair():
     expected = math.sqrt(2 * density) / gm
     assert gmt.input_noise(gm, [(2, density)], 27.0) == pytest.approx(expected)
     assert gmt.input_noise(gm, [(2, density)], 27.0, 1e3) > expected
+
+
+def test_replicas_follow_a_rising_slope_factor():
+    print("replicas: n rising by 8 % a doubling is read between the tails, and the span is checked")
+    tails = np.array([0.5e-6, 1e-6, 2e-6, 4e-6])
+    slopes = 1.6 * 1.08 ** np.log2(tails / 0.5e-6)
+    replicas = gmt.Replicas(tails[::-1], slopes[::-1], 1e-3 * tails[::-1])
+    slope, conductance = replicas(np.sqrt(2) * 1e-6)
+    assert slope == pytest.approx(1.6 * 1.08 ** 1.5, rel=1e-3)
+    assert conductance == pytest.approx(1e-3 * np.sqrt(2) * 1e-6)
+    assert replicas.covers([0.5e-6, 3e-6, 4e-6])
+    assert not replicas.covers([1e-6, 8e-6])
+    assert not replicas.covers([0.2e-6, 1e-6])

@@ -485,7 +485,14 @@ Seen in signoff sim model at each corner: model.err_pct 2.33 % at tt, 5.19 % at 
 2.68 % at ss_cold_reslow and 0.95 % at ff_hot_reshigh, against 3 %. At ss_cold the model reads 5.2 % under
 the transistors with the P pair alone (0.05 to 0.3 V), 1.6 % under with the N pair alone and 0.6 % over in
 the middle.
-Cause: not found yet. The P side's balance at -20 C lacks a term; the P replicas' slope factor and gds,
-fitted from their own I-V with ideal tails at the comparator's level, and the P sense path are the suspects.
-A first cut that fitted the replicas at currents twice those of the balance gave 2.74 % at tt; centring the
-replicas' I-V on the converter currents of the balance brought tt to 2.33 % and the mean to 0.01 %.
+Cause: the converter replicas' slope factor rises with their current, and the model held it at the
+end of too narrow a span. At -20 C the quarter-scale P replicas are in moderate inversion, where the n
+read from their I-V rises from 1.55 at 0.14 uA to 2.23 at 4 uA (about 8 % a doubling; the N replicas
+about 4 %). The I-V was taken at 0.5, 1 and 2 times the centre of the balance currents (0.36 to 1.45 uA),
+while the P replicas carry 2.9 uA where the P pair works alone. The model read n = 2.00 there in place of
+about 2.15, so it found the loop's balance at too small a tail current. The sense path and the P
+replicas' back bias were not the cause: both are inside the loop block's measured currents.
+Fix: the replica I-V is taken at five currents spanning the balance currents with 25 % to spare, and the
+model checks that every current of the balance lies inside the measured span (refitting once more if
+not). signoff sim model then read model.err_pct 1.10 % at tt, 1.35 % at ss_cold, 1.02 % at ff_hot,
+1.21 % at ss_cold_reslow and 0.90 % at ff_hot_reshigh (each corner, on the working tree of 93a19ec with this fix).
