@@ -31,8 +31,25 @@ SPAN_ATTEMPTS = 3
 # O1 and O2 sit at the summing stage's cascode level
 CASCODE_LEVEL = 0.33
 
-# the noise bench's source resistance on INP
+# the noise bench's source resistance on INP and its frequency
 SOURCE_OHMS = 1e3
+NOISE_HZ = 10e3
+
+# each device's gate is found by steps of this many volts per neper of current error
+GATE_STEP = 0.03
+GATE_STEPS = 40
+
+DEVICE_DECK = """* model_devices: drain-current noise density at {hertz:g} Hz of one device of each group, at its bias
+{head}
+{devices}
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=1e-15
+.control
+set num_threads=1
+{search}
+{noise}
+.endc
+.end
+"""
 
 
 def read_columns(path, names):
@@ -79,10 +96,10 @@ def fold_ratio(netlist):
     return widths["XMPSOURCE1"] / widths["XMPREF"]
 
 
-def comparator_figures(head):
+def comparator_figures(head, rng=RANGE, label="model_comparator"):
     """dV, gmf, T1's level and offset, Ib and Rref at the code from the comparator's blocks."""
-    values, _ = spicerun.run("model_comparator.sp", {"rng": RANGE, "trim": TRIM, "vout": CASCODE_LEVEL},
-                             head, "model_comparator")
+    values, _ = spicerun.run("model_comparator.sp", {"rng": rng, "trim": TRIM, "vout": CASCODE_LEVEL},
+                             head, label)
     names = ("dv_mv", "va", "vab_mv", "vcd_mv", "ib_ua", "ib4_ua", "rcd_kohm",
              "gm26_us", "gm27_us", "gm28_us", "gm29_us")
     dv_mv, va, vab_mv, vcd_mv, ib_ua, ib4_ua, rcd_kohm, gm26, gm27, gm28, gm29 = need(values, names, "comparator")
@@ -108,7 +125,8 @@ def loop_tables(head, level_a, vdd, ut):
     params = {"rng": RANGE, "trim": TRIM, "cmstep": CM_STEP, "margin": MARGIN, "va": level_a}
     params.update({f"ictl{index + 1}": control for index, control in enumerate(CONTROLS)})
     _, folder = spicerun.run("model_loop.sp", params, head, "model_loop")
-    names = ("cm", "ictl", "vid", "in", "ip", "tailn", "tailp", "convn", "convp", "biasa", "biasb", "fold")
+    names = ("cm", "ictl", "vid", "in", "ip", "tailn", "tailp", "convn", "convp", "biasa", "biasb", "fold",
+             "dn", "dp", "sn", "sp")
     table = read_columns(folder / "loop.dat", names)
     if np.any(table["vid"] == 0):
         raise ValueError("loop.dat: vid is zero")
@@ -135,6 +153,7 @@ def loop_tables(head, level_a, vdd, ut):
             "slope_n": gmt.Table(controls, gmt.slope_factor(tail_n, gm_n, ut)),
             "slope_p": gmt.Table(controls, gmt.slope_factor(tail_p, gm_p, ut)),
             "fold_reference": gmt.Table(controls, np.abs(table["fold"][rows])),
+            "levels": {name: gmt.Table(controls, table[name][rows]) for name in ("dn", "dp", "sn", "sp")},
         })
     return points
 
@@ -160,6 +179,63 @@ def replica_fits(head, level_a, low, high, v_ab, ut, label):
         print(f"replica kind {'NP'[which]}: n " + " ".join(f"{value:.4f}" for value in slopes)
               + " at " + " ".join(f"{value * 1e6:.3g}" for value in tails) + " uA", flush=True)
     return fits
+
+
+def device_line(netlist, cell, kind, gate, terminals):
+    """Model and sizes of the device of a kind in a cell with this gate and these drain and source nets."""
+    body = re.search(rf"(?ims)^\.subckt {cell}\b(.*?)^\.ends", netlist)
+    if not body:
+        raise ValueError(f"no {cell} cell in the netlist")
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "xX" and fields[5] == f"sky130_fd_pr__{kind}" \
+                and fields[2] == gate and {fields[1], fields[3]} == set(terminals):
+            return " ".join(fields[5:])
+    raise ValueError(f"{cell}: no {kind} with gate {gate} between {' and '.join(terminals)}")
+
+
+def device_noise(head, devices, label):
+    """Drain-current noise density (A^2/Hz) and current of each device, from its own .noise run.
+
+    devices: (name, model and sizes, current, drain, source, body levels); the gate is stepped until the
+    device carries its current, then held by an ideal source so only the channel's own noise remains.
+    """
+    lines, search, noise = [], [], []
+    for index, (name, model, current, drain, source, body) in enumerate(devices):
+        sign = 1 if "nfet" in model else -1
+        lines += [f"* {name}", f"VD{index} D{index} 0 {drain}",
+                  f"VG{index} G{index} 0 dc {source + 0.4 * sign} ac 1", f"VS{index} S{index} 0 {source}",
+                  f"VB{index} B{index} 0 {body}",
+                  f"XDEVICE{index} D{index} G{index} S{index} B{index} {model}",
+                  f"H{index} N{index} 0 VD{index} 1"]
+        search += [f"let target{index} = {current}", f"let gate{index} = {source + 0.4 * sign}"]
+        noise += [f"* read {name}",
+                  f"noise v(n{index}) VG{index} lin 1 {NOISE_HZ:g} {NOISE_HZ:g} 1",
+                  f"let density_{index} = onoise_spectrum^2",
+                  f"print density_{index}",
+                  "destroy all"]
+    steps = []
+    for index in range(len(devices)):
+        sign = 1 if "nfet" in devices[index][1] else -1
+        steps += [f"  let move = {GATE_STEP}*ln(target{index}/abs(i(vd{index}) + 1e-18))",
+                  "  let move = max(min(move, 0.1), -0.1)",
+                  f"  let gate{index} = gate{index} + {sign}*move",
+                  f"  alter VG{index} dc = $&gate{index}"]
+    search += ["* step every gate towards its current",
+               "let step = 0", f"while step < {GATE_STEPS}", "  op", *steps, "  destroy", "  let step = step + 1",
+               "end", "op"]
+    search += [f"let current_{index} = abs(i(vd{index}))" for index in range(len(devices))]
+    search += ["print " + " ".join(f"current_{index}" for index in range(len(devices))), "destroy"]
+    text = DEVICE_DECK.format(hertz=NOISE_HZ, head=head, devices="\n".join(lines), search="\n".join(search),
+                              noise="\n".join(noise))
+    values = spicerun.run_text(text, label)
+    found = []
+    for index, (name, _, current, *_) in enumerate(devices):
+        density, carried = need(values, (f"density_{index}", f"current_{index}"), label)
+        if abs(carried / current - 1) > 0.01:
+            raise ValueError(f"{label}: {name} carries {carried:.4g} A against {current:.4g}")
+        found.append(density)
+    return found
 
 
 def transistor_sweep(head, vdd):
@@ -231,24 +307,42 @@ def main():
     print(f"gmt_model_mean_us = {model_mean * 1e6:.5g}")
     print(f"gmt_transistor_mean_us = {np.mean(simulated) * 1e6:.5g}")
 
-    # noise at mid-rail: the pairs and the fold's sources and mirrors, each 2qI
+    # flatness over the same window, as the gm bench reads it
+    inside = [index for index, row in enumerate(predicted) if MARGIN - 1e-9 <= row[0] <= vdd - MARGIN + 1e-9]
+    for name, values in (("model", [predicted[index][1] for index in inside]),
+                         ("transistor", [simulated[index] for index in inside])):
+        print(f"dev_{name}_pct = {np.max(np.abs(np.array(values) / np.mean(values) - 1)) * 100:.4f}")
+
+    # noise at mid-rail: each group's drain-current noise from a .noise run of one of its devices
     point = min(points, key=lambda row: abs(row["cm"] - vdd / 2))
     row = min(predicted, key=lambda item: abs(item[0] - vdd / 2))
     control = row[4]
+    level = {name: table(control, logarithmic=False) for name, table in point["levels"].items()}
     fold_source = fold_ratio(netlist) * point["fold_reference"](control)
     pair_n = point["tail_n"](control) / 2
     pair_p = point["tail_p"](control) / 2
-    groups = [
-        (2, gmt.shot_density(pair_n)),
-        (2, gmt.shot_density(pair_p)),
-        (2, gmt.shot_density(fold_source)),
-        (2, gmt.shot_density(fold_source - pair_n + pair_p)),
+    devices = [
+        ("N pair", device_line(netlist, "pairs", "nfet_01v8_lvt", "INP", ("DN1", "SN")), pair_n,
+         level["dn"], level["sn"], level["sn"]),
+        ("P pair", device_line(netlist, "pairs", "pfet_01v8_lvt", "INP", ("DP1", "SP")), pair_p,
+         level["dp"], level["sp"], level["sp"]),
+        ("fold source", device_line(netlist, "fold", "pfet_01v8_lvt", "BFOLD", ("DN1", "VDD")), fold_source,
+         level["dn"], vdd, vdd),
+        ("fold mirror", device_line(netlist, "fold", "nfet_01v8", "MIRRORGATE", ("DP1", "VSS")),
+         fold_source - pair_n + pair_p, level["dp"], 0.0, 0.0),
     ]
+    densities = device_noise(head, devices, "model_devices")
+    groups = [(2, density) for density in densities]
     predicted_noise = gmt.input_noise(row[1], groups, temp, SOURCE_OHMS)
+    total = sum(count * density for count, density in groups)
+    for (name, *_), (count, density) in zip(devices, groups):
+        print(f"noise, {name}: {count} x {np.sqrt(density) * 1e12:.4g} pA/rtHz, "
+              f"{100 * count * density / total:.1f} % of the devices' power", flush=True)
     values, _ = spicerun.run("noise.sp", {"rng": RANGE, "trim": TRIM}, head, "model_noise")
     (simulated_noise,) = need(values, ("vn_nv",), "noise")
     print(f"vn_model_nv = {predicted_noise * 1e9:.4g}")
     print(f"vn_transistor_nv = {simulated_noise:.4g}")
+    print(f"noise model against .noise: {100 * (predicted_noise * 1e9 / simulated_noise - 1):+.1f} %")
 
     print(f"err_pct = {max(abs(error) for error in errors):.4f}")
 

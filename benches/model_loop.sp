@@ -1,4 +1,4 @@
-* model_loop: the pairs' gm at their drains and the tail, converter and comparator bias currents over common mode, the loop cut at the tails' control
+* model_loop: the pairs' gm at their drains, the tail, converter and comparator bias currents and the pairs' drain and source levels over common mode, the loop cut at the tails' control
 .include $ROOT/benches/codes.sp
 .param rng=1 trim=8 cmstep=0.08 margin=0.05 va=0.7
 .param ictl1=0.6u ictl2=1.2u ictl3=2.4u ictl4=4.8u ictl5=9.6u
@@ -100,6 +100,10 @@ let convp = vector(rows)
 let biasa = vector(rows)
 let biasb = vector(rows)
 let fold = vector(rows)
+let dn = vector(rows)
+let dp = vector(rows)
+let sn = vector(rows)
+let sp = vector(rows)
 let row = 0
 let index = 0
 while index < points
@@ -120,6 +124,10 @@ while index < points
     let biasa[row] = i(va)
     let biasb[row] = i(vb)
     let fold[row] = i(vfold)
+    let dn[row] = v(dn1)
+    let dp[row] = v(dp1)
+    let sn[row] = v(psn)
+    let sp[row] = v(psp)
     destroy
 
     * read each pair's gm from the 1 Hz small-signal response
@@ -137,6 +145,6 @@ end
 * write the table
 setplot const
 setscale cm
-wrdata loop.dat ictl vid in ip tailn tailp convn convp biasa biasb fold
+wrdata loop.dat ictl vid in ip tailn tailp convn convp biasa biasb fold dn dp sn sp
 .endc
 .end

@@ -169,15 +169,12 @@ def loop_gmt(point, comparator, replicas_n, replicas_p, ut):
 
 
 def input_noise(gmt, groups, temp_c, source_ohms=0.0):
-    """Input-referred noise density in V/rtHz from each group's current noise density.
+    """Input-referred noise density in V/rtHz from each group's drain-current noise density.
 
-    groups: (count, density in A^2/Hz) of devices whose noise current reaches the pairs' drains, so each
-    is referred to the input through gmT; source_ohms adds its own 4kTR.
+    groups: (count, density in A^2/Hz, thermal and flicker at the frequency) of devices whose noise current
+    reaches the fold's output as the pairs' signal current does, so each is referred to the input through
+    gmT; source_ohms adds its own 4kTR.
     """
     total = sum(count * density for count, density in groups)
     return float(np.sqrt(total / gmt ** 2 + 4.0 * BOLTZMANN * (temp_c + 273.15) * source_ohms))
 
-
-def shot_density(current):
-    """Drain-current noise density of a weak-inversion device, 2 q I in A^2/Hz."""
-    return 2.0 * CHARGE * abs(current)

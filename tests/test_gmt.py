@@ -82,10 +82,10 @@ def test_table_interpolates_in_log_log():
 
 
 def test_input_noise_of_one_pair():
-    print("noise: one pair's shot noise over its gm")
+    print("noise: one pair's drain-current noise over its gm")
     ut = gmt.thermal_voltage(27.0)
     gm = gmt.pair_gm(10e-6, 1.0, ut)
-    density = gmt.shot_density(5e-6)
+    density = 2 * gmt.CHARGE * 5e-6
     expected = math.sqrt(2 * density) / gm
     assert gmt.input_noise(gm, [(2, density)], 27.0) == pytest.approx(expected)
     assert gmt.input_noise(gm, [(2, density)], 27.0, 1e3) > expected

@@ -496,3 +496,16 @@ Fix: the replica I-V is taken at five currents spanning the balance currents wit
 model checks that every current of the balance lies inside the measured span (refitting once more if
 not). signoff sim model then read model.err_pct 1.10 % at tt, 1.35 % at ss_cold, 1.02 % at ff_hot,
 1.21 % at ss_cold_reslow and 0.90 % at ff_hot_reshigh (each corner, on the working tree of 93a19ec with this fix).
+
+## The noise model read under half of .noise
+
+Seen in signoff sim model at each corner on commit 93a19ec: the model's input noise at 10 kHz, mid-rail,
+was 32 to 50 nV/rtHz against 70 to 106 nV/rtHz from the noise bench.
+Cause: the model counted 2qI of the pairs, fold sources and fold mirrors. The noise bench's contributors
+put the fold mirror (nfet_01v8, 600/1 um) at 89 % of the output noise power at tt, nearly all of it
+flicker at 10 kHz; the fold sources take 6 %, the N cascodes 2 % and the pairs 3 %.
+Fix: each group's drain-current noise (thermal and flicker) is read from a .noise run of one of its
+devices, copied from the run's netlist and held at its own current and terminal levels from the loop
+block. signoff sim model on the working tree of 4b0f62b with this change: 92.1 against 85.8 nV/rtHz at
+tt (+7.4 %), +12.2 % at ss_cold, +3.3 % at ff_hot, +12.0 % at ss_cold_reslow and +3.5 % at
+ff_hot_reshigh; the mirrors are 89 to 93 % of the model's power. The cascodes are left out.
