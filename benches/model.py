@@ -10,8 +10,10 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
+import budget  # noqa: E402
 import gmt  # noqa: E402
 import gmx  # noqa: E402
+import sensitivity  # noqa: E402
 import spicerun  # noqa: E402
 
 RANGE = 1
@@ -30,6 +32,13 @@ SPAN_ATTEMPTS = 3
 
 # O1 and O2 sit at the summing stage's cascode level
 CASCODE_LEVEL = 0.33
+
+# nominal gmT of each range code, and the trim's conditions and step
+NOMINAL_US = {0: 100.0, 1: 150.0, 2: 200.0}
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+TRIM_STEP_PCT = 2.5
+TEMPERATURES = (-20.0, 85.0)
 
 # the noise bench's source resistance on INP and its frequency
 SOURCE_OHMS = 1e3
@@ -238,6 +247,72 @@ def device_noise(head, devices, label):
     return found
 
 
+def resistor_header(head, corner):
+    """The header with the resistor corner replaced: typical, high or low (the capacitors follow)."""
+    parameters = {"typical": "nom", "high": "high", "low": "low"}[corner]
+    text = re.sub(r"parameters_res_\w+?\.spice", f"parameters_res_{parameters}.spice", head)
+    text = re.sub(r"rescap/res_\w+?__cap_\w+?(__lin)?\.spice",
+                  lambda found: f"rescap/res_{corner}__cap_{corner}{found.group(1) or ''}.spice", text)
+    if text.count(f"res_{corner}__cap_{corner}") != 2:
+        raise ValueError(f"the header has no resistor corner to replace by {corner}")
+    return text
+
+
+def balance_conductance(comparator):
+    """The converter's chord conductance at the balance that a comparator's figures give."""
+    v_ab, current = gmt.balance(comparator["dv"], comparator["gmf2"] * comparator["gm_t1_over_t2"],
+                                comparator["gmf2"], comparator["rref"], comparator["offset_ratio"])
+    return current / v_ab
+
+
+def device_sigma(netlist, coefficients, cell, kind, gate, terminals):
+    """sigma(Vt) in V of the device of a cell with this gate and these drain and source nets."""
+    line = device_line(netlist, cell, kind, gate, terminals)
+    size = dict(re.findall(r"\b(w|l|mult)=([-+0-9.eE]+)", line))
+    return budget.vt_sigma(coefficients[kind], float(size["w"]), float(size["l"]), float(size.get("mult", 1)))
+
+
+def error_terms(head, netlist, comparator, model_mean, v_ab, full):
+    """The error budget's terms at this corner; the after-trim terms only where full is set."""
+    trim_head = spicerun.header(temp=TRIM_TEMP, vdd=TRIM_VDD)
+
+    # Rref's own move from typical at 27 C, and the spread of the resistor corners there
+    reference = comparator_figures(resistor_header(trim_head, "typical"), label="budget_typical")
+    untrimmed = (model_mean * 1e6 / NOMINAL_US[RANGE] - 1) * 100
+    rref_pct = (reference["rref"] / comparator["rref"] - 1) * 100
+    spread = []
+    for corner in ("high", "low"):
+        moved = comparator_figures(resistor_header(trim_head, corner), label=f"budget_res_{corner}")
+        spread.append((balance_conductance(moved) / balance_conductance(reference) - 1) * 100)
+
+    # mismatch: each replica pair against its input pair, and the comparator's two pairs
+    coefficients = sensitivity.mismatch_coefficients(head)
+    sigma = {
+        "replica_n": budget.replica_mismatch_pct(
+            device_sigma(netlist, coefficients, "pairs", "nfet_01v8_lvt", "A", ("A", "SNR")),
+            device_sigma(netlist, coefficients, "pairs", "nfet_01v8_lvt", "INP", ("DN1", "SN")), v_ab),
+        "replica_p": budget.replica_mismatch_pct(
+            device_sigma(netlist, coefficients, "pairs", "pfet_01v8_lvt", "A", ("A", "SPR")),
+            device_sigma(netlist, coefficients, "pairs", "pfet_01v8_lvt", "INP", ("DP1", "SP")), v_ab),
+        "comparator": budget.comparator_mismatch_pct(
+            device_sigma(netlist, coefficients, "comparator", "pfet_01v8_lvt", "GP1", ("O1", "A")),
+            device_sigma(netlist, coefficients, "comparator", "pfet_01v8_lvt", "GM1", ("O1", "C")),
+            v_ab, comparator["v_cd"]),
+    }
+
+    # after the trim at range 150: the other ranges, then the temperature ends, converter factor held
+    residue, drift = float("nan"), float("nan")
+    if full:
+        base = balance_conductance(reference) / NOMINAL_US[RANGE]
+        residue = max((abs(balance_conductance(comparator_figures(trim_head, rng, f"budget_range{rng}"))
+                           / nominal / base - 1) * 100 for rng, nominal in NOMINAL_US.items() if rng != RANGE))
+        drift = max(abs(balance_conductance(comparator_figures(spicerun.header(temp=temp, vdd=TRIM_VDD), RANGE,
+                                                               f"budget_temp{temp:+.0f}"))
+                        / balance_conductance(reference) - 1) * 100 for temp in TEMPERATURES)
+    return budget.error_budget(untrimmed, rref_pct, max(abs(value) for value in spread), sigma, residue, drift,
+                               TRIM_STEP_PCT)
+
+
 def transistor_sweep(head, vdd):
     """(cm, gmT) of the amplifier's own gm sweep at this corner."""
     _, folder = spicerun.run("gm.sp", {"rng": RANGE, "trim": TRIM, "cmstep": CM_STEP, "margin": MARGIN},
@@ -343,6 +418,12 @@ def main():
     print(f"vn_model_nv = {predicted_noise * 1e9:.4g}")
     print(f"vn_transistor_nv = {simulated_noise:.4g}")
     print(f"noise model against .noise: {100 * (predicted_noise * 1e9 / simulated_noise - 1):+.1f} %")
+
+    # error budget, the after-trim terms at the typical corner
+    terms = error_terms(head, netlist, comparator, model_mean, row[5], os.environ.get("SIGNOFF_CORNER") == "tt")
+    for name, value in terms.items():
+        if np.isfinite(value):
+            print(f"budget_{name}_pct = {value:.3f}")
 
     print(f"err_pct = {max(abs(error) for error in errors):.4f}")
 
