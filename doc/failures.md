@@ -509,3 +509,13 @@ devices, copied from the run's netlist and held at its own current and terminal 
 block. signoff sim model on the working tree of 4b0f62b with this change: 92.1 against 85.8 nV/rtHz at
 tt (+7.4 %), +12.2 % at ss_cold, +3.3 % at ff_hot, +12.0 % at ss_cold_reslow and +3.5 % at
 ff_hot_reshigh; the mirrors are 89 to 93 % of the model's power. The cascodes are left out.
+
+## Planted fault sense_tail_fingers (gm_sense MP18 with three fingers)
+
+The patch writes MP18, the P converter replicas' tail, with three fingers in place of four, so the
+converter gets three quarters of the sensed P tail current. On a patched copy of the working tree of
+877e43e, signoff sim gm at tt, 150 uA/V read gm.dev_pct 19.1 % against the 8 % of gmt_flat (2.66 %
+without the fault in the model bench's own sweep), with gmT 204.5 uA/V at 0.05 V against 153.3.
+signoff sim model at tt on the same copy, fed from the faulty blocks, read the same move: mean gmT
+173.2 (model) against 171.8 uA/V (transistors), 208.0 against 204.5 uA/V at 0.05 V, flatness 20.1 %
+against 19.0 %, and model.err_pct 1.71 %, so model_agree still holds and gmt_flat is the row that catches it.
