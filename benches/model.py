@@ -10,8 +10,10 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
+import budget  # noqa: E402
 import gmt  # noqa: E402
 import gmx  # noqa: E402
+import sensitivity  # noqa: E402
 import spicerun  # noqa: E402
 
 RANGE = 1
@@ -24,11 +26,39 @@ CM_STEP = 0.08
 # tails' control currents, a factor 2 apart, spanning both pairs on to one pair alone at every corner
 CONTROLS = (0.6e-6, 1.2e-6, 2.4e-6, 4.8e-6, 9.6e-6)
 
+# replica I-V reaches this factor beyond the smallest and largest currents of the balance
+SPAN_MARGIN = 1.25
+SPAN_ATTEMPTS = 3
+
 # O1 and O2 sit at the summing stage's cascode level
 CASCODE_LEVEL = 0.33
 
-# the noise bench's source resistance on INP
+# nominal gmT of each range code, and the trim's conditions and step
+NOMINAL_US = {0: 100.0, 1: 150.0, 2: 200.0}
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+TRIM_STEP_PCT = 2.5
+TEMPERATURES = (-20.0, 85.0)
+
+# the noise bench's source resistance on INP and its frequency
 SOURCE_OHMS = 1e3
+NOISE_HZ = 10e3
+
+# each device's gate is found by steps of this many volts per neper of current error
+GATE_STEP = 0.03
+GATE_STEPS = 40
+
+DEVICE_DECK = """* model_devices: drain-current noise density at {hertz:g} Hz of one device of each group, at its bias
+{head}
+{devices}
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=1e-15
+.control
+set num_threads=1
+{search}
+{noise}
+.endc
+.end
+"""
 
 
 def read_columns(path, names):
@@ -75,10 +105,10 @@ def fold_ratio(netlist):
     return widths["XMPSOURCE1"] / widths["XMPREF"]
 
 
-def comparator_figures(head):
+def comparator_figures(head, rng=RANGE, label="model_comparator"):
     """dV, gmf, T1's level and offset, Ib and Rref at the code from the comparator's blocks."""
-    values, _ = spicerun.run("model_comparator.sp", {"rng": RANGE, "trim": TRIM, "vout": CASCODE_LEVEL},
-                             head, "model_comparator")
+    values, _ = spicerun.run("model_comparator.sp", {"rng": rng, "trim": TRIM, "vout": CASCODE_LEVEL},
+                             head, label)
     names = ("dv_mv", "va", "vab_mv", "vcd_mv", "ib_ua", "ib4_ua", "rcd_kohm",
              "gm26_us", "gm27_us", "gm28_us", "gm29_us")
     dv_mv, va, vab_mv, vcd_mv, ib_ua, ib4_ua, rcd_kohm, gm26, gm27, gm28, gm29 = need(values, names, "comparator")
@@ -104,7 +134,8 @@ def loop_tables(head, level_a, vdd, ut):
     params = {"rng": RANGE, "trim": TRIM, "cmstep": CM_STEP, "margin": MARGIN, "va": level_a}
     params.update({f"ictl{index + 1}": control for index, control in enumerate(CONTROLS)})
     _, folder = spicerun.run("model_loop.sp", params, head, "model_loop")
-    names = ("cm", "ictl", "vid", "in", "ip", "tailn", "tailp", "convn", "convp", "biasa", "biasb", "fold")
+    names = ("cm", "ictl", "vid", "in", "ip", "tailn", "tailp", "convn", "convp", "biasa", "biasb", "fold",
+             "dn", "dp", "sn", "sp")
     table = read_columns(folder / "loop.dat", names)
     if np.any(table["vid"] == 0):
         raise ValueError("loop.dat: vid is zero")
@@ -131,13 +162,15 @@ def loop_tables(head, level_a, vdd, ut):
             "slope_n": gmt.Table(controls, gmt.slope_factor(tail_n, gm_n, ut)),
             "slope_p": gmt.Table(controls, gmt.slope_factor(tail_p, gm_p, ut)),
             "fold_reference": gmt.Table(controls, np.abs(table["fold"][rows])),
+            "levels": {name: gmt.Table(controls, table[name][rows]) for name in ("dn", "dp", "sn", "sp")},
         })
     return points
 
 
-def replica_fits(head, level_a, tail, v_ab, ut, label):
-    """Each replica kind's slope factor and gds against its tail current, from its I-V."""
-    _, folder = spicerun.run("model_replicas.sp", {"va": level_a, "inom": tail, "vab": v_ab}, head, label)
+def replica_fits(head, level_a, low, high, v_ab, ut, label):
+    """Each replica kind's slope factor and gds against its tail current, from its I-V from low to high."""
+    _, folder = spicerun.run("model_replicas.sp", {"va": level_a, "ilow": low, "ihigh": high, "vab": v_ab},
+                             head, label)
     table = read_columns(folder / "replicas.dat", ("kind", "tail", "vdiff", "chord"))
     fits = []
     for which in (0, 1):
@@ -155,6 +188,129 @@ def replica_fits(head, level_a, tail, v_ab, ut, label):
         print(f"replica kind {'NP'[which]}: n " + " ".join(f"{value:.4f}" for value in slopes)
               + " at " + " ".join(f"{value * 1e6:.3g}" for value in tails) + " uA", flush=True)
     return fits
+
+
+def device_line(netlist, cell, kind, gate, terminals):
+    """Model and sizes of the device of a kind in a cell with this gate and these drain and source nets."""
+    body = re.search(rf"(?ims)^\.subckt {cell}\b(.*?)^\.ends", netlist)
+    if not body:
+        raise ValueError(f"no {cell} cell in the netlist")
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "xX" and fields[5] == f"sky130_fd_pr__{kind}" \
+                and fields[2] == gate and {fields[1], fields[3]} == set(terminals):
+            return " ".join(fields[5:])
+    raise ValueError(f"{cell}: no {kind} with gate {gate} between {' and '.join(terminals)}")
+
+
+def device_noise(head, devices, label):
+    """Drain-current noise density (A^2/Hz) and current of each device, from its own .noise run.
+
+    devices: (name, model and sizes, current, drain, source, body levels); the gate is stepped until the
+    device carries its current, then held by an ideal source so only the channel's own noise remains.
+    """
+    lines, search, noise = [], [], []
+    for index, (name, model, current, drain, source, body) in enumerate(devices):
+        sign = 1 if "nfet" in model else -1
+        lines += [f"* {name}", f"VD{index} D{index} 0 {drain}",
+                  f"VG{index} G{index} 0 dc {source + 0.4 * sign} ac 1", f"VS{index} S{index} 0 {source}",
+                  f"VB{index} B{index} 0 {body}",
+                  f"XDEVICE{index} D{index} G{index} S{index} B{index} {model}",
+                  f"H{index} N{index} 0 VD{index} 1"]
+        search += [f"let target{index} = {current}", f"let gate{index} = {source + 0.4 * sign}"]
+        noise += [f"* read {name}",
+                  f"noise v(n{index}) VG{index} lin 1 {NOISE_HZ:g} {NOISE_HZ:g} 1",
+                  f"let density_{index} = onoise_spectrum^2",
+                  f"print density_{index}",
+                  "destroy all"]
+    steps = []
+    for index in range(len(devices)):
+        sign = 1 if "nfet" in devices[index][1] else -1
+        steps += [f"  let move = {GATE_STEP}*ln(target{index}/abs(i(vd{index}) + 1e-18))",
+                  "  let move = max(min(move, 0.1), -0.1)",
+                  f"  let gate{index} = gate{index} + {sign}*move",
+                  f"  alter VG{index} dc = $&gate{index}"]
+    search += ["* step every gate towards its current",
+               "let step = 0", f"while step < {GATE_STEPS}", "  op", *steps, "  destroy", "  let step = step + 1",
+               "end", "op"]
+    search += [f"let current_{index} = abs(i(vd{index}))" for index in range(len(devices))]
+    search += ["print " + " ".join(f"current_{index}" for index in range(len(devices))), "destroy"]
+    text = DEVICE_DECK.format(hertz=NOISE_HZ, head=head, devices="\n".join(lines), search="\n".join(search),
+                              noise="\n".join(noise))
+    values = spicerun.run_text(text, label)
+    found = []
+    for index, (name, _, current, *_) in enumerate(devices):
+        density, carried = need(values, (f"density_{index}", f"current_{index}"), label)
+        if abs(carried / current - 1) > 0.01:
+            raise ValueError(f"{label}: {name} carries {carried:.4g} A against {current:.4g}")
+        found.append(density)
+    return found
+
+
+def resistor_header(head, corner):
+    """The header with the resistor corner replaced: typical, high or low (the capacitors follow)."""
+    parameters = {"typical": "nom", "high": "high", "low": "low"}[corner]
+    text = re.sub(r"parameters_res_\w+?\.spice", f"parameters_res_{parameters}.spice", head)
+    text = re.sub(r"rescap/res_\w+?__cap_\w+?(__lin)?\.spice",
+                  lambda found: f"rescap/res_{corner}__cap_{corner}{found.group(1) or ''}.spice", text)
+    if text.count(f"res_{corner}__cap_{corner}") != 2:
+        raise ValueError(f"the header has no resistor corner to replace by {corner}")
+    return text
+
+
+def balance_conductance(comparator):
+    """The converter's chord conductance at the balance that a comparator's figures give."""
+    v_ab, current = gmt.balance(comparator["dv"], comparator["gmf2"] * comparator["gm_t1_over_t2"],
+                                comparator["gmf2"], comparator["rref"], comparator["offset_ratio"])
+    return current / v_ab
+
+
+def device_sigma(netlist, coefficients, cell, kind, gate, terminals):
+    """sigma(Vt) in V of the device of a cell with this gate and these drain and source nets."""
+    line = device_line(netlist, cell, kind, gate, terminals)
+    size = dict(re.findall(r"\b(w|l|mult)=([-+0-9.eE]+)", line))
+    return budget.vt_sigma(coefficients[kind], float(size["w"]), float(size["l"]), float(size.get("mult", 1)))
+
+
+def error_terms(head, netlist, comparator, model_mean, v_ab, full):
+    """The error budget's terms at this corner; the after-trim terms only where full is set."""
+    trim_head = spicerun.header(temp=TRIM_TEMP, vdd=TRIM_VDD)
+
+    # Rref's own move from typical at 27 C, and the spread of the resistor corners there
+    reference = comparator_figures(resistor_header(trim_head, "typical"), label="budget_typical")
+    untrimmed = (model_mean * 1e6 / NOMINAL_US[RANGE] - 1) * 100
+    rref_pct = (reference["rref"] / comparator["rref"] - 1) * 100
+    spread = []
+    for corner in ("high", "low"):
+        moved = comparator_figures(resistor_header(trim_head, corner), label=f"budget_res_{corner}")
+        spread.append((balance_conductance(moved) / balance_conductance(reference) - 1) * 100)
+
+    # mismatch: each replica pair against its input pair, and the comparator's two pairs
+    coefficients = sensitivity.mismatch_coefficients(head)
+    sigma = {
+        "replica_n": budget.replica_mismatch_pct(
+            device_sigma(netlist, coefficients, "pairs", "nfet_01v8_lvt", "A", ("A", "SNR")),
+            device_sigma(netlist, coefficients, "pairs", "nfet_01v8_lvt", "INP", ("DN1", "SN")), v_ab),
+        "replica_p": budget.replica_mismatch_pct(
+            device_sigma(netlist, coefficients, "pairs", "pfet_01v8_lvt", "A", ("A", "SPR")),
+            device_sigma(netlist, coefficients, "pairs", "pfet_01v8_lvt", "INP", ("DP1", "SP")), v_ab),
+        "comparator": budget.comparator_mismatch_pct(
+            device_sigma(netlist, coefficients, "comparator", "pfet_01v8_lvt", "GP1", ("O1", "A")),
+            device_sigma(netlist, coefficients, "comparator", "pfet_01v8_lvt", "GM1", ("O1", "C")),
+            v_ab, comparator["v_cd"]),
+    }
+
+    # after the trim at range 150: the other ranges, then the temperature ends, converter factor held
+    residue, drift = float("nan"), float("nan")
+    if full:
+        base = balance_conductance(reference) / NOMINAL_US[RANGE]
+        residue = max((abs(balance_conductance(comparator_figures(trim_head, rng, f"budget_range{rng}"))
+                           / nominal / base - 1) * 100 for rng, nominal in NOMINAL_US.items() if rng != RANGE))
+        drift = max(abs(balance_conductance(comparator_figures(spicerun.header(temp=temp, vdd=TRIM_VDD), RANGE,
+                                                               f"budget_temp{temp:+.0f}"))
+                        / balance_conductance(reference) - 1) * 100 for temp in TEMPERATURES)
+    return budget.error_budget(untrimmed, rref_pct, max(abs(value) for value in spread), sigma, residue, drift,
+                               TRIM_STEP_PCT)
 
 
 def transistor_sweep(head, vdd):
@@ -185,8 +341,10 @@ def main():
     middle = points[len(points) // 2]
     centre = np.sqrt(CONTROLS[0] * CONTROLS[-1])
     tail = 0.5 * (middle["conv_n"](centre) + middle["conv_p"](centre))
-    for label in ("model_replicas", "model_replicas_centred"):
-        replicas_n, replicas_p = replica_fits(head, comparator["level_a"], tail, v_ab_estimate, ut, label)
+    low, high = tail / 2, tail * 2
+    for attempt in range(SPAN_ATTEMPTS):
+        label = "model_replicas" if attempt == 0 else f"model_replicas_span{attempt}"
+        replicas_n, replicas_p = replica_fits(head, comparator["level_a"], low, high, v_ab_estimate, ut, label)
 
         # predict gmT at each common mode
         predicted = []
@@ -194,10 +352,15 @@ def main():
             value, gm_n, gm_p, control, v_ab = gmt.loop_gmt(point, comparator, replicas_n, replicas_p, ut)
             predicted.append((point["cm"], value, gm_n, gm_p, control, v_ab))
 
-        # centre the replica currents on those of the balance, once
+        # stop once the replica I-V spans every current of the balance, else widen it to them
         carried = [point[kind](row[4]) for point, row in zip(points, predicted) for kind in ("conv_n", "conv_p")]
         carried = [current for current in carried if current > 0.05 * max(carried)]
-        tail = float(np.sqrt(min(carried) * max(carried)))
+        if attempt > 0 and replicas_n.covers(carried) and replicas_p.covers(carried):
+            break
+        low, high = min(carried) / SPAN_MARGIN, max(carried) * SPAN_MARGIN
+    else:
+        raise ValueError(f"the replica I-V does not span the balance currents after {SPAN_ATTEMPTS} fits")
+    print(f"replica I-V spans {min(carried) * 1e6:.4g} to {max(carried) * 1e6:.4g} uA of the balance", flush=True)
 
     # the transistors at the same corner
     cm, simulated = transistor_sweep(head, vdd)
@@ -219,24 +382,48 @@ def main():
     print(f"gmt_model_mean_us = {model_mean * 1e6:.5g}")
     print(f"gmt_transistor_mean_us = {np.mean(simulated) * 1e6:.5g}")
 
-    # noise at mid-rail: the pairs and the fold's sources and mirrors, each 2qI
+    # flatness over the same window, as the gm bench reads it
+    inside = [index for index, row in enumerate(predicted) if MARGIN - 1e-9 <= row[0] <= vdd - MARGIN + 1e-9]
+    for name, values in (("model", [predicted[index][1] for index in inside]),
+                         ("transistor", [simulated[index] for index in inside])):
+        print(f"dev_{name}_pct = {np.max(np.abs(np.array(values) / np.mean(values) - 1)) * 100:.4f}")
+
+    # noise at mid-rail: each group's drain-current noise from a .noise run of one of its devices
     point = min(points, key=lambda row: abs(row["cm"] - vdd / 2))
     row = min(predicted, key=lambda item: abs(item[0] - vdd / 2))
     control = row[4]
+    level = {name: table(control, logarithmic=False) for name, table in point["levels"].items()}
     fold_source = fold_ratio(netlist) * point["fold_reference"](control)
     pair_n = point["tail_n"](control) / 2
     pair_p = point["tail_p"](control) / 2
-    groups = [
-        (2, gmt.shot_density(pair_n)),
-        (2, gmt.shot_density(pair_p)),
-        (2, gmt.shot_density(fold_source)),
-        (2, gmt.shot_density(fold_source - pair_n + pair_p)),
+    devices = [
+        ("N pair", device_line(netlist, "pairs", "nfet_01v8_lvt", "INP", ("DN1", "SN")), pair_n,
+         level["dn"], level["sn"], level["sn"]),
+        ("P pair", device_line(netlist, "pairs", "pfet_01v8_lvt", "INP", ("DP1", "SP")), pair_p,
+         level["dp"], level["sp"], level["sp"]),
+        ("fold source", device_line(netlist, "fold", "pfet_01v8_lvt", "BFOLD", ("DN1", "VDD")), fold_source,
+         level["dn"], vdd, vdd),
+        ("fold mirror", device_line(netlist, "fold", "nfet_01v8", "MIRRORGATE", ("DP1", "VSS")),
+         fold_source - pair_n + pair_p, level["dp"], 0.0, 0.0),
     ]
+    densities = device_noise(head, devices, "model_devices")
+    groups = [(2, density) for density in densities]
     predicted_noise = gmt.input_noise(row[1], groups, temp, SOURCE_OHMS)
+    total = sum(count * density for count, density in groups)
+    for (name, *_), (count, density) in zip(devices, groups):
+        print(f"noise, {name}: {count} x {np.sqrt(density) * 1e12:.4g} pA/rtHz, "
+              f"{100 * count * density / total:.1f} % of the devices' power", flush=True)
     values, _ = spicerun.run("noise.sp", {"rng": RANGE, "trim": TRIM}, head, "model_noise")
     (simulated_noise,) = need(values, ("vn_nv",), "noise")
     print(f"vn_model_nv = {predicted_noise * 1e9:.4g}")
     print(f"vn_transistor_nv = {simulated_noise:.4g}")
+    print(f"noise model against .noise: {100 * (predicted_noise * 1e9 / simulated_noise - 1):+.1f} %")
+
+    # error budget, the after-trim terms at the typical corner
+    terms = error_terms(head, netlist, comparator, model_mean, row[5], os.environ.get("SIGNOFF_CORNER") == "tt")
+    for name, value in terms.items():
+        if np.isfinite(value):
+            print(f"budget_{name}_pct = {value:.3f}")
 
     print(f"err_pct = {max(abs(error) for error in errors):.4f}")
 

@@ -499,7 +499,37 @@ Seen in signoff sim model at each corner: model.err_pct 2.33 % at tt, 5.19 % at 
 2.68 % at ss_cold_reslow and 0.95 % at ff_hot_reshigh, against 3 %. At ss_cold the model reads 5.2 % under
 the transistors with the P pair alone (0.05 to 0.3 V), 1.6 % under with the N pair alone and 0.6 % over in
 the middle.
-Cause: not found yet. The P side's balance at -20 C lacks a term; the P replicas' slope factor and gds,
-fitted from their own I-V with ideal tails at the comparator's level, and the P sense path are the suspects.
-A first cut that fitted the replicas at currents twice those of the balance gave 2.74 % at tt; centring the
-replicas' I-V on the converter currents of the balance brought tt to 2.33 % and the mean to 0.01 %.
+Cause: the converter replicas' slope factor rises with their current, and the model held it at the
+end of too narrow a span. At -20 C the quarter-scale P replicas are in moderate inversion, where the n
+read from their I-V rises from 1.55 at 0.14 uA to 2.23 at 4 uA (about 8 % a doubling; the N replicas
+about 4 %). The I-V was taken at 0.5, 1 and 2 times the centre of the balance currents (0.36 to 1.45 uA),
+while the P replicas carry 2.9 uA where the P pair works alone. The model read n = 2.00 there in place of
+about 2.15, so it found the loop's balance at too small a tail current. The sense path and the P
+replicas' back bias were not the cause: both are inside the loop block's measured currents.
+Fix: the replica I-V is taken at five currents spanning the balance currents with 25 % to spare, and the
+model checks that every current of the balance lies inside the measured span (refitting once more if
+not). signoff sim model then read model.err_pct 1.10 % at tt, 1.35 % at ss_cold, 1.02 % at ff_hot,
+1.21 % at ss_cold_reslow and 0.90 % at ff_hot_reshigh (each corner, on the working tree of 93a19ec with this fix).
+
+## The noise model read under half of .noise
+
+Seen in signoff sim model at each corner on commit 93a19ec: the model's input noise at 10 kHz, mid-rail,
+was 32 to 50 nV/rtHz against 70 to 106 nV/rtHz from the noise bench.
+Cause: the model counted 2qI of the pairs, fold sources and fold mirrors. The noise bench's contributors
+put the fold mirror (nfet_01v8, 600/1 um) at 89 % of the output noise power at tt, nearly all of it
+flicker at 10 kHz; the fold sources take 6 %, the N cascodes 2 % and the pairs 3 %.
+Fix: each group's drain-current noise (thermal and flicker) is read from a .noise run of one of its
+devices, copied from the run's netlist and held at its own current and terminal levels from the loop
+block. signoff sim model on the working tree of 4b0f62b with this change: 92.1 against 85.8 nV/rtHz at
+tt (+7.4 %), +12.2 % at ss_cold, +3.3 % at ff_hot, +12.0 % at ss_cold_reslow and +3.5 % at
+ff_hot_reshigh; the mirrors are 89 to 93 % of the model's power. The cascodes are left out.
+
+## Planted fault sense_tail_fingers (gm_sense MP18 with three fingers)
+
+The patch writes MP18, the P converter replicas' tail, with three fingers in place of four, so the
+converter gets three quarters of the sensed P tail current. On a patched copy of the working tree of
+877e43e, signoff sim gm at tt, 150 uA/V read gm.dev_pct 19.1 % against the 8 % of gmt_flat (2.66 %
+without the fault in the model bench's own sweep), with gmT 204.5 uA/V at 0.05 V against 153.3.
+signoff sim model at tt on the same copy, fed from the faulty blocks, read the same move: mean gmT
+173.2 (model) against 171.8 uA/V (transistors), 208.0 against 204.5 uA/V at 0.05 V, flatness 20.1 %
+against 19.0 %, and model.err_pct 1.71 %, so model_agree still holds and gmt_flat is the row that catches it.
