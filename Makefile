@@ -5,7 +5,7 @@ CONFIG := signoff/bulrail.toml
 BUILD := build
 TOOLS := ngspice iverilog vvp signoff $(PYTHON)
 
-.PHONY: all tools rtl generated layout extracted decoder flow pytest signoff sim crossings sensitivity test clean
+.PHONY: all tools rtl generated layout extracted decoder flow pytest signoff sim crossings sensitivity datasheet test clean
 
 all: rtl
 
@@ -83,6 +83,13 @@ crossings: rtl extracted
 sensitivity: rtl extracted
 	signoff sim benches/sensitivity.toml sensitivity --corner tt --out $(BUILD)/sensitivity
 	@cat $(BUILD)/sensitivity/spec/sensitivity/*/command.log 2>/dev/null | grep -v '^running' || true
+
+# doc/datasheet.md and its plots from a finished sign-off run, named in the datasheet
+RUN ?= $(BUILD)/signoff/bulrail
+datasheet:
+	@test -n "$(NAME)" || { echo 'make: datasheet needs NAME, the run'"'"'s name, for example NAME="clean-clone run of commit abc1234, 27 min 10 s"' >&2; exit 1; }
+	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || { echo "make: missing Python package numpy or matplotlib; run: $(PYTHON) -m pip install numpy matplotlib" >&2; exit 1; }
+	$(PYTHON) doc/datasheet.py --run $(RUN) --name "$(NAME)"
 
 test: tools rtl generated layout extracted decoder pytest signoff
 

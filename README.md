@@ -91,6 +91,9 @@ operating-point margins; the unmet ones are on signoff/pending with their causes
 document. That run took 39 min 47 s on 8 cores and ended SIGNOFF OPEN for bulrail and SIGNOFF PASS for
 pairs, comparator and rref; it is inside 45 minutes and over the 30-minute aim (signoff/pending, ci_time).
 
+The [datasheet](doc/datasheet.md) gives every row's minimum, typical and maximum figure over the five corners
+with its source, the trim and drift tables and the main curves, generated from the sign-off run that it names.
+
 ![The drawn core: pairs, comparator and rref](doc/core_layout.png)
 
 doc/core_layout.png is made by `python3 layout/plot.py` from `make layout`.
@@ -111,6 +114,7 @@ signoff/pending, which lists each row, part and fault not yet met or built, with
 | `make extracted` | extracts the drawn leaves with Magic (`signoff extract`) and merges each device's fingers into the views that the amplifier's benches simulate (build/extracted/*.merged.spice) |
 | `make sensitivity` | gmT's slope against 1 mV at each loop device's gate, times that device's sigma(Vt), at typical: the mismatch budget by device and block, run by hand |
 | `make crossings` | the quickest benches at the supply, temperature and passive crossings beyond the locked corners, run by hand |
+| `make datasheet NAME="..."` | writes doc/datasheet.md and its plots from a finished sign-off run (RUN, default build/signoff/bulrail) and names that run in it; needs matplotlib |
 
 `bash .ci/run` installs the packages it needs and calls `make test`.
 
