@@ -98,6 +98,9 @@ ones are on signoff/pending with their causes and attempts in the design failure
 PASS for pairs, comparator and rref. The flow and model rows came after that run; their figures are from
 the `signoff sim` runs named in the table.
 
+The [datasheet](doc/datasheet.md) gives every row's minimum, typical and maximum figure over the five corners
+with its source, the trim and drift tables and the main curves, generated from the sign-off run that it names.
+
 ![The drawn core: pairs, comparator and rref](doc/core_layout.png)
 
 doc/core_layout.png is made by `python3 layout/plot.py` from `make layout`.
@@ -120,6 +123,7 @@ signoff/pending, which lists each row, part and fault not yet met or built, with
 | `make sensitivity` | gmT's slope against 1 mV at each loop device's gate, times that device's sigma(Vt), at typical: the mismatch budget by device and block, run by hand |
 | `make flow` | takes rtl/rref_decoder.sv through the kit's stock OpenROAD flow (sky130hd, slow and fast corners), as the sign-off's flow bench does |
 | `make crossings` | the quickest benches at the supply, temperature and passive crossings beyond the locked corners, run by hand |
+| `make datasheet NAME="..."` | writes doc/datasheet.md and its plots from a finished sign-off run (RUN, default build/signoff/bulrail) and names that run in it; needs matplotlib |
 
 `bash .ci/run` installs the packages it needs and calls `make test`.
 
