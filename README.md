@@ -110,7 +110,7 @@ doc/core_layout.png is made by `python3 layout/plot.py` from `make layout`.
 You need the machine's sign-off tool `signoff` (a tool the project depends on, not part of it), ngspice 45
 with the kit's models under PDK_ROOT (sky130A), Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME (with
 its openroad and yosys), make, and Python 3 with numpy, scipy (the model), pytest and klayout (klayout.db
-draws the core).
+draws the core); `make datasheet` also needs matplotlib.
 Only a last line `SIGNOFF PASS` from signoff is signed off; `SIGNOFF OPEN` means every failure is on
 signoff/pending, which lists each row, part and fault not yet met or built, with its reason.
 
