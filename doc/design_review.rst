@@ -6,7 +6,7 @@ three more cases (C1 to C3), and the first landing of the whole circuit was revi
 and bench and by benches written apart from the project's own (R1 to R9). Each row gives the failing case,
 its severity, the fix or the reason for none, the test or run that covers it, and its figure now.
 
-Figures come from the clean-clone run of ``bash .ci/run`` on commit 149ae82 (34 min 6 s, other jobs sharing the machine), its
+Figures come from the clean-clone run of ``bash .ci/run`` on commit c581f18 (34 min 59 s), its
 signoff/bulrail.toml part for the amplifier and signoff/pairs.toml, comparator.toml and rref.toml for the
 drawn leaves. The amplifier's rows simulate pairs, comparator and rref from their extracted views (Magic's
 netlist with each device's fingers merged, all its capacitance kept) and the other leaves as schematics with

@@ -58,7 +58,7 @@ unknown and from floating pins in Icarus (decoder.unknown_outputs).
 
 ## Results
 
-The worst value over the five corners comes from the clean-clone run of `bash .ci/run` on commit 149ae82
+The worst value over the five corners comes from the clean-clone run of `bash .ci/run` on commit c581f18
 (build/signoff/bulrail/spec/table.md): tt; ss_cold (ss, -20 C, 1.62 V, passives high); ff_hot (ff, 85 C,
 1.98 V, passives low); ss_cold_reslow and ff_hot_reshigh, the same with the passives crossed. The drawn
 leaves (pairs, comparator and rref) are simulated from their extracted views, Magic's netlist with each
@@ -84,19 +84,19 @@ row of their own on Magic's netlist (signoff/pairs.toml, comparator.toml, rref.t
 | input noise at 10 kHz (noise, stretch) | <= 80 nV/rtHz | 106 nV/rtHz | ff_hot_reshigh | missed |
 | decoder against its code table, all 64 codes (decoder_bench) | 0 failures | 0 | tt | met |
 | decoder outputs known after power-up (decoder_reset) | 0 unknown bits | 0 | tt | met |
-| decoder routed with no violation (flow_violations) | 0 | 0 | tt, signoff sim on commit 93a19ec | met |
-| decoder setup slack, slow and fast corners, 5 % derate (flow_setup) | >= 0 ns | 3.48 ns | slow corner, signoff sim on commit 93a19ec | met |
-| decoder hold slack, the same (flow_hold) | >= 0 ns | 0.379 ns | fast corner, signoff sim on commit 93a19ec | met |
-| model against the transistors, gmT over common mode at 150 uA/V (model_agree) | <= 3 % | 5.19 % | ss_cold, signoff sim on commit 96148bd | missed (signoff/pending) |
+| decoder routed with no violation (flow_violations) | 0 | 0 | tt | met |
+| decoder setup slack, slow and fast corners, 5 % derate (flow_setup) | >= 0 ns | 3.48 ns | slow corner | met |
+| decoder hold slack, the same (flow_hold) | >= 0 ns | 0.379 ns | fast corner | met |
+| model against the transistors, gmT over common mode at 150 uA/V (model_agree) | <= 3 % | 1.35 % | ss_cold | met |
 
 The design review's own rows (doc/design_review.rst) add the fold loss (10.1 % at ss_cold_reslow 200 uA/V, against 2 %),
 the trimmed drift from -20 to 85 C (6.24 % at ff_hot, against 5 %), the second-stage gain at the
 output extremes (5.06 at ff_hot, against 10), the flatness of every mismatch sample after its own
 trim (6.93 % at ss_cold sample 15), the follower's step response and the operating-point margins; the unmet
 ones are on signoff/pending with their causes and attempts in the design failures document. That run took
-34 min 6 s on 8 cores, with other jobs sharing the machine, and ended SIGNOFF OPEN for bulrail and SIGNOFF
-PASS for pairs, comparator and rref. The flow and model rows came after that run; their figures are from
-the `signoff sim` runs named in the table.
+34 min 59 s on 8 cores and ended SIGNOFF OPEN for bulrail and SIGNOFF PASS for pairs, comparator and rref;
+it is inside 45 minutes and over the 30-minute aim (signoff/pending, ci_time). Its circuit figures equal
+those of the run of commit 149ae82, which had the same circuits.
 
 The [datasheet](doc/datasheet.md) gives every row's minimum, typical and maximum figure over the five corners
 with its source, the trim and drift tables and the main curves, generated from the sign-off run that it names.
