@@ -5,7 +5,7 @@
 * L = 4 for the 1:4 match to the sense tail and for output resistance
 XMN03 SN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=4 nf=16 ad=14 as=15 pd=110 ps=120
 * N sense tail: 1.05/4 of MN03, so the N converter replicas carry 5 % more than a quarter
-* that offsets their lower tanh(x)/x (0.89 against 0.934 for the P replicas) and levels gmT between the rails
+* that offsets their lower tanh(x)/x against the P replicas' and levels gmT between the rails
 XMN09 SNS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=4 nf=4 ad=3.5 as=5.2 pd=28 ps=40
 
 * P tail: 2Ip, W/L = 100 for the same Vdsat with the lower hole mobility
