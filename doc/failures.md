@@ -470,7 +470,7 @@ Run with `make crossings` on commit 870c6ef (gm, gmloop, quiescent, follower at 
 at ss, -20 C, 1.98 V and ff, 85 C, 1.62 V, each with passives high and low: gmT flatness 2.6 to 3.8 % at
 150 uA/V, overlap at least 1246 mV, gm-loop phase margin 55.4 to 64.6 deg, gm_out at least 2.24 mS, follower
 UGF at least 2.82 MHz and phase margin at least 60.0 deg (ff, 85 C, 1.62 V, passives low, 200 uA/V),
-start-up 9.2 to 13.5 us. The supply current is 317 uA at ff, 85 C, 1.62 V with passives low (251 uA and up
+start-up 9.2 to 13.5 us. The supply current is 317 uA at ff, 85 C, 1.62 V with passives low (251 to 288 uA
 at the others), inside the 320 uA that the specification binds at tt alone. The first run, on commit
 93a0daf (before ib_ptat and the N sense ratio), had read 324 and 328 uA at the two crossings with passives
 low; the run on commit 865d9ac (the fold change alone) read much the same as this one.
