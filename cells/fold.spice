@@ -43,7 +43,7 @@ XMPBIAS2 FLOATN BFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 
 * NMOS cascode bias: self-cascode, a diode at the cascode current density over a narrow device on
 * the same gate in its linear region; DP is set by their W/L ratio and Ut, with no resistor, so it
 * no longer rises with the resistor corner and it follows the mirror's Vdsat over temperature
-* (DP 91 mV at ff_hot, 35 mV above the mirror's Vdsat; the P pair keeps 55 mV at 0.05 V)
+* (DP about 92 mV at ff_hot, 35 mV above the mirror's Vdsat; the P pair keeps 57 mV at 0.05 V)
 XMNCASBIAS CASN CASN CASNLOW VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=5 as=5 pd=21 ps=21
 XMNCASLOW CASNLOW CASN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
 

@@ -10,7 +10,8 @@ XMPOUT OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=576 l=1 nf=36 ad=83.5 as=94.
 XMNOUT OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=0.75 nf=18 ad=20.9 as=26.6 pd=149 ps=167
 
 * Miller compensation, 3.2 pF to each gate (6.4 pF with gmT 150 uA/V: UGF 3.7 MHz ideal); 4 pF left
-* the follower at 1.77 MHz at ff_hot_reshigh, and 3.2 pF keeps 60 deg of margin at ss_cold_reslow
+* the follower at 1.77 MHz at ff_hot_reshigh; 3.2 pF gives 2.17 MHz there at VDD-0.1 V and keeps
+* 61.9 deg of margin at worst (ff_hot, VDD/2, 200 uA/V)
 * 2.9 k nulling resistors: the zero lands near 20 MHz in the left half plane; more lifts the
 * loop gain above the UGF to gmT x R/2 and eats the gain margin
 XRZP OUT COMPP VSS sky130_fd_pr__res_high_po w=1 l=8
