@@ -69,10 +69,9 @@ signoff: rtl layout extracted
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
-# main job: the gm sweeps and the follower at typical
-sim: rtl extracted
-	signoff sim $(CONFIG) gm follower --corner tt
-	@cat build/signoff/bulrail.sim.gm+follower/spec/table.md 2>/dev/null || true
+# main job: the gm sweeps and the follower at typical, figures only
+sim: tools extracted
+	$(PYTHON) benches/typical.py --out $(BUILD)/typical
 
 # corners that the specification's ranges allow beyond the locked ones, run once outside CI
 crossings: rtl extracted

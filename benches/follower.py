@@ -9,6 +9,15 @@ import spicerun  # noqa: E402
 import trim  # noqa: E402
 
 
+def loop(head, rng, code, cm, label):
+    """(UGF in MHz, phase margin in degrees) of the follower loop at one range code and common mode."""
+    values, _ = spicerun.run("follower.sp", {"rng": rng, "trim": code, "cm": cm}, head, label)
+    for name in ("ugf_mhz", "pm_deg"):
+        if name not in values:
+            raise RuntimeError(f"{label}: no {name} printed")
+    return values["ugf_mhz"], values["pm_deg"]
+
+
 def main():
     # trim at 27 C and 1.8 V on this part, as production does
     measured, code = trim.trim(spicerun.header(temp=trim.TRIM_TEMP, vdd=trim.TRIM_VDD))
@@ -18,14 +27,11 @@ def main():
     cm = os.environ.get("SIGNOFF_CM", "vdd/2")
     head = spicerun.header()
     for rng, nominal in trim.NOMINAL_US.items():
-        values, _ = spicerun.run("follower.sp", {"rng": rng, "trim": code, "cm": cm}, head, f"follower{rng}")
-        for name in ("ugf_mhz", "pm_deg"):
-            if name not in values:
-                raise RuntimeError(f"follower{rng}: no {name} printed")
-        print(f"pm_{int(nominal)}_deg = {values['pm_deg']:.4f}")
-        print(f"pm_deg = {values['pm_deg']:.4f}")
+        ugf, pm = loop(head, rng, code, cm, f"follower{rng}")
+        print(f"pm_{int(nominal)}_deg = {pm:.4f}")
+        print(f"pm_deg = {pm:.4f}")
         if rng == trim.TRIM_RANGE:
-            print(f"ugf_mhz = {values['ugf_mhz']:.5f}")
+            print(f"ugf_mhz = {ugf:.5f}")
 
 
 if __name__ == "__main__":

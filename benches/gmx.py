@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-COLUMNS = ("cm", "vid", "in", "ip", "iout")
+COLUMNS = ("cm", "cmdown", "vid", "in", "ip", "iout")
 
 # a reversed pair gives a slope below this share of the largest gmT
 REVERSED_SHARE = 0.01
@@ -15,13 +15,18 @@ REVERSED_SHARE = 0.01
 # cm window edges tolerate rounding of VDD - margin
 EDGE_TOLERANCE = 1e-9
 
+# the sweep's two passes must meet on the same common modes
+PASS_TOLERANCE = 1e-6
+
 
 def read_table(path):
     """Read gm.dat as written by ngspice wrdata with wr_singlescale and wr_vecnames.
 
     wrdata always writes the plot's scale first, so with `setscale cm` the header is
-    "cm vid ..."; naming cm again in the wrdata list repeats it, which is accepted
-    when the copies agree. Returns a dict of float arrays by column name.
+    "cm cmdown vid ..."; naming cm again in the wrdata list repeats it, which is accepted
+    when the copies agree. Each row pairs a point of the sweep's rising pass (cm) with the
+    same point of its falling pass (cmdown), and the two must agree. Returns a dict of float
+    arrays by column name.
     """
     # open the file
     if not os.path.isfile(path):
@@ -76,6 +81,11 @@ def read_table(path):
         bad = int(np.argmax(steps <= 0)) + 1
         raise ValueError(f"{path}: cm not strictly increasing at data row {bad + 1} "
                          f"(cm = {table['cm'][bad]:g} after {table['cm'][bad - 1]:g})")
+    apart = np.abs(table["cmdown"] - table["cm"])
+    if np.any(apart > PASS_TOLERANCE):
+        bad = int(np.argmax(apart))
+        raise ValueError(f"{path}: the falling pass is at cm = {table['cmdown'][bad]:g} where the rising "
+                         f"pass is at {table['cm'][bad]:g} (data row {bad + 1}); the two passes are out of step")
     zero = table["vid"] == 0
     if np.any(zero):
         bad = int(np.argmax(zero))
@@ -215,6 +225,23 @@ def overlap_mv(cm, gm_n, gm_p, gmt, share=0.10):
     return widest * 1000.0
 
 
+def figures(table, low, high, report=None):
+    """The gm bench's figures by name from a table of read_table, over cm in [low, high]."""
+    cm, gm_n, gm_p, gmt = transconductances(table, report)
+    inside = _window(cm, low, high)
+    gout = output_gm(table)
+    return {
+        "dev_pct": deviation_pct(cm, gmt, low, high),
+        "overlap_mv": overlap_mv(cm, gm_n, gm_p, gmt),
+        "gmt_mean_us": mean_gmt(cm, gmt, low, high) * 1e6,
+        "gmt_min_us": float(np.min(gmt[inside])) * 1e6,
+        "gmt_max_us": float(np.max(gmt[inside])) * 1e6,
+        "gout_min_us": float(np.min(gout[inside])) * 1e6,
+        "gout_max_us": float(np.max(gout[inside])) * 1e6,
+        "loss_pct": loss_pct(cm, gout, gmt, low, high),
+    }
+
+
 def _parses_as_float(text):
     try:
         float(text)
@@ -238,21 +265,8 @@ def main(argv=None):
             raise ValueError(f"empty cm window [{low:g}, {high:g}] V from --vdd and --margin")
 
         # extract the figures
-        table = read_table(arguments.table)
         report = {}
-        cm, gm_n, gm_p, gmt = transconductances(table, report)
-        inside = _window(cm, low, high)
-        gout = output_gm(table)
-        figures = [
-            ("dev_pct", deviation_pct(cm, gmt, low, high)),
-            ("overlap_mv", overlap_mv(cm, gm_n, gm_p, gmt)),
-            ("gmt_mean_us", mean_gmt(cm, gmt, low, high) * 1e6),
-            ("gmt_min_us", float(np.min(gmt[inside])) * 1e6),
-            ("gmt_max_us", float(np.max(gmt[inside])) * 1e6),
-            ("gout_min_us", float(np.min(gout[inside])) * 1e6),
-            ("gout_max_us", float(np.max(gout[inside])) * 1e6),
-            ("loss_pct", loss_pct(cm, gout, gmt, low, high)),
-        ]
+        found = figures(read_table(arguments.table), low, high, report)
     except ValueError as error:
         print(f"gmx: {error}", file=sys.stderr)
         return 1
@@ -261,7 +275,7 @@ def main(argv=None):
     clipped = report["clipped_n"] + report["clipped_p"]
     if clipped:
         print(f"gmx: {clipped} small negative off-pair slope(s) clipped to zero", file=sys.stderr)
-    for name, value in figures:
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -16,7 +16,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import gmx  # noqa: E402
 
-HEADER = "cm vid in ip iout"
+HEADER = "cm cmdown vid in ip iout"
+
+# the transient sweep against the small-signal run, at every point where a slope is on
+METHOD_TOLERANCE = 0.001
 
 # slope tolerance against the analytic pair
 TOLERANCE = 0.005
@@ -25,7 +28,10 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 def spice_number(text):
+    """A plain SPICE number with its suffix, or None for an expression."""
     match = re.fullmatch(r"([-+0-9.eE]+?)([fpnumk]?)", text.strip())
+    if match is None:
+        return None
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
@@ -34,12 +40,13 @@ def deck_parameters(deck):
     for line in deck.read_text().splitlines():
         if line.lower().startswith(".param"):
             for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
-                parameters[name] = spice_number(value)
+                if spice_number(value) is not None:
+                    parameters[name] = spice_number(value)
     return parameters
 
 
-def run_deck(deck, folder):
-    """Run one case in folder with ngspice -b; returns the path of its gm.dat."""
+def run_deck(deck, folder, written="gm.dat"):
+    """Run one case in folder with ngspice -b; returns the path of the table it writes."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice not found on PATH; the gm cases need it")
@@ -47,14 +54,19 @@ def run_deck(deck, folder):
     result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True,
                             text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
-    output = folder / "gm.dat"
-    assert output.is_file(), "ngspice wrote no gm.dat:\n" + result.stdout + result.stderr
+    output = folder / written
+    assert output.is_file(), f"ngspice wrote no {written}:\n" + result.stdout + result.stderr
     return output
 
 
 @pytest.fixture(scope="module")
 def tanh_table(tmp_path_factory):
     return run_deck(CASES / "tanh_pair.sp", tmp_path_factory.mktemp("tanh_pair"))
+
+
+@pytest.fixture(scope="module")
+def tanh_small_signal_table(tmp_path_factory):
+    return run_deck(CASES / "tanh_pair_ac.sp", tmp_path_factory.mktemp("tanh_pair_ac"), "gm_ac.dat")
 
 
 @pytest.fixture(scope="module")
@@ -102,6 +114,7 @@ def synthetic(cm, gm_n, gm_p, vid=0.5, share=1.0):
     gm_p = np.asarray(gm_p, dtype=float)
     return {
         "cm": cm,
+        "cmdown": cm.copy(),
         "vid": np.full_like(cm, vid),
         "in": gm_n * vid,
         "ip": -gm_p * vid,
@@ -118,7 +131,30 @@ def test_wrdata_header_and_rows(tanh_table):
     lines = tanh_table.read_text().splitlines()
     assert lines[0].split() == HEADER.split()
     assert len(lines) == 92
-    assert all(len(line.split()) == 5 for line in lines[1:])
+    assert all(len(line.split()) == 6 for line in lines[1:])
+
+
+def test_sweep_matches_small_signal(tanh_table, tanh_small_signal_table):
+    table = gmx.read_table(tanh_table)
+    reference = np.loadtxt(tanh_small_signal_table, skiprows=1)
+    assert np.array_equal(table["cm"], reference[:, 0])
+    got = {"in": table["in"] / table["vid"], "ip": table["ip"] / table["vid"],
+           "iout": table["iout"] / table["vid"]}
+    expected = {"in": reference[:, 2] / reference[:, 1], "ip": reference[:, 3] / reference[:, 1],
+                "iout": reference[:, 4] / reference[:, 1]}
+    for name in got:
+        on = np.abs(expected[name]) > 0.01 * np.max(np.abs(expected[name]))
+        assert np.count_nonzero(on) > 30
+        assert np.max(np.abs(got[name][on] / expected[name][on] - 1)) < METHOD_TOLERANCE, name
+
+
+def test_halved_sweep_difference_is_detected(tanh_table, tanh_small_signal_table):
+    table = gmx.read_table(tanh_table)
+    reference = np.loadtxt(tanh_small_signal_table, skiprows=1)
+    halved = table["in"] / (2 * table["vid"])
+    expected = reference[:, 2] / reference[:, 1]
+    on = expected > 0.01 * np.max(expected)
+    assert np.min(np.abs(halved[on] / expected[on] - 1)) > 0.4
 
 
 def test_tanh_pair_slopes_match(tanh_table):
@@ -289,7 +325,7 @@ def test_overlap_zero_when_one_pair_is_off():
 # --- reader ---
 
 def test_reader_finds_columns_by_name(tmp_path):
-    header = "cm ip extra iout cm in vid"
+    header = "cm ip extra iout cmdown cm in vid"
     columns = synthetic([0.1, 0.2, 0.3], [1e-4, 2e-4, 3e-4], [3e-4, 2e-4, 1e-4])
     columns["extra"] = np.array([7.0, 8.0, 9.0])
     table = gmx.read_table(write_table(tmp_path / "gm.dat", columns, header))
@@ -325,7 +361,8 @@ BROKEN = {
     "two rows": (lambda lines: lines[:3], "at least 3"),
     "cm repeated": (lambda lines: replace_field(lines, 3, 0, lines[2].split()[0]), "strictly increasing"),
     "cm falling": (lambda lines: lines[:1] + lines[1:][::-1], "strictly increasing"),
-    "zero vid": (lambda lines: replace_field(lines, 2, 1, "0.0"), "vid is zero"),
+    "zero vid": (lambda lines: replace_field(lines, 2, 2, "0.0"), "vid is zero"),
+    "passes out of step": (lambda lines: replace_field(lines, 2, 1, "0.21"), "out of step"),
     "no header": (lambda lines: lines[1:], "header"),
     "repeated cm differs": (lambda lines: [lines[0] + " cm"] + [line + f" {i}" for i, line in enumerate(lines[1:])],
                             "appears twice"),
