@@ -77,7 +77,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     # lay out the run: header, cells and ngspice's start-up file
-    folder = Path(arguments.out)
+    folder = Path(arguments.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header())
     (folder / "cells.spice").write_text(netlist())

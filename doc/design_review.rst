@@ -6,7 +6,7 @@ three more cases (C1 to C3), and the first landing of the whole circuit was revi
 and bench and by benches written apart from the project's own (R1 to R9). Each row gives the failing case,
 its severity, the fix or the reason for none, the test or run that covers it, and its figure now.
 
-Figures come from the clean-clone run of ``bash .ci/run`` on commit c581f18 (34 min 59 s), its
+Figures come from the clean-clone run of ``bash .ci/run`` on commit 25701ae (14 min 0 s on 8 cores), its
 signoff/bulrail.toml part for the amplifier and signoff/pairs.toml, comparator.toml and rref.toml for the
 drawn leaves. The amplifier's rows simulate pairs, comparator and rref from their extracted views (Magic's
 netlist with each device's fingers merged, all its capacitance kept) and the other leaves as schematics with
@@ -50,7 +50,7 @@ estimated wire loads; the R3 figures are on Magic's own netlist of each leaf.
      - the overlap figure could read half of gmT from a pair that is off
      - medium
      - gm_n and gm_p read at the pairs' own drains through 0 V probes in amp
-     - tests/cases/tail_off.sp in tests/test_gmx.py must give overlap 0 (small-signal method)
+     - tests/cases/tail_off.sp in tests/test_gmx.py must give overlap 0 (swept as the gm bench sweeps)
      - passes
    * - F6
      - the converter's headroom closes at the rails at 1.62 V, ss_cold

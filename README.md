@@ -58,7 +58,7 @@ unknown and from floating pins in Icarus (decoder.unknown_outputs).
 
 ## Results
 
-The worst value over the five corners comes from the clean-clone run of `bash .ci/run` on commit c581f18
+The worst value over the five corners comes from the clean-clone run of `bash .ci/run` on commit 25701ae
 (build/signoff/bulrail/spec/table.md): tt; ss_cold (ss, -20 C, 1.62 V, passives high); ff_hot (ff, 85 C,
 1.98 V, passives low); ss_cold_reslow and ff_hot_reshigh, the same with the passives crossed. The drawn
 leaves (pairs, comparator and rref) are simulated from their extracted views, Magic's netlist with each
@@ -116,7 +116,7 @@ signoff/pending, which lists each row, part and fault not yet met or built, with
 
 | command | what it does |
 |---|---|
-| `make sim` | the main job: the gm sweeps at every range code and the follower at typical, with their table |
+| `make sim` | the main job: the gm sweeps at every range code, the trim and the follower at typical, run by benches/typical.py with the project's own extractor; it prints their figures without judging them and fails if a simulation fails or a figure is missing |
 | `make test` | builds the decoder from source, checks the generated netlists, draws the core, runs the decoder testbench and the project's tests, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws pairs, comparator and rref into build/gds (never committed) |
 | `make extracted` | extracts the drawn leaves with Magic (`signoff extract`) and merges each device's fingers into the views that the amplifier's benches simulate (build/extracted/*.merged.spice) |
@@ -136,7 +136,7 @@ signoff/pending, which lists each row, part and fault not yet met or built, with
 | rtl/, tb/ | the code decoder, its self-checking testbench and its power-up test |
 | flow/ | the decoder's OpenROAD flow: the ORFS configuration, its constraints and the script that reads its reports |
 | model/ | the gmT model at the loop's balance, fed by block simulations (benches/model.py) |
-| benches/ | ngspice decks, the gm extractor, the trim procedure, the follower, decoder, model and sensitivity benches, and the configurations of the by-hand runs (crossings, sensitivity) |
+| benches/ | ngspice decks, the gm extractor, the trim procedure, the follower, decoder, model and sensitivity benches, the main job (typical.py), and the configurations of the by-hand runs (crossings, sensitivity) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | the project's own tests, their cases and the planted faults |
 | doc/ | the design review table (design_review.rst), the design failures and the picture of the drawn core |

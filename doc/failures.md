@@ -534,3 +534,41 @@ without the fault in the model bench's own sweep), with gmT 204.5 uA/V at 0.05 V
 signoff sim model at tt on the same copy, fed from the faulty blocks, read the same move: mean gmT
 173.2 (model) against 171.8 uA/V (transistors), 208.0 against 204.5 uA/V at 0.05 V, flatness 20.1 %
 against 19.0 %, and model.err_pct 1.71 %, so model_agree still holds and gmt_flat is the row that catches it.
+
+## The sign-off did not fit a two-core machine
+
+Seen in the clean-clone run of commit 3a23e30: the sign-off took about 224 core-minutes (33 min 39 s on 8
+cores), near 115 minutes on a two-core machine before make, extraction and the tests. The trim row was 139
+of them (100 samples at 84 s each), the offset row 34.
+Cause: every gm point was an operating point solved from scratch by gmin stepping (about 900 Newton
+iterations) followed by a 1 Hz small-signal solution, and each trim sample runs four sweeps. A `.dc` sweep
+would step from the point before, but under the sign-off's HSPICE compatibility mode (ngbehavior=hsa)
+ngspice runs a full operating point at every `.dc` point; a plain diode and resistor took 1037 iterations
+for 91 points with hsa against 224 without, and the flag is read when the deck is loaded, so a `set`
+in the control section does not change it. Nodesets from one solution served only its neighbours: every
+node nodeset from cm 0.9 V solved 0.3 V and 1.5 V in 13 and 11 iterations but 0.05 V and 1.75 V in 2267
+and 3444. Nodesets from the trim's measurement sweep solved the 150 uA/V range sweep in 9 iterations but
+the 100 and 200 uA/V sweeps, whose tails carry other currents, in 3092 and 2496 against 769 from scratch,
+so the trim does not use them.
+Fix: the gm bench is one transient. The common mode ramps up with Vid = +0.2 mV and back down with
+-0.2 mV at a second a grid point, a zero-valued repeating PWL puts a breakpoint on every grid point, and
+`linearize` reads the solution there; gm is the difference of the two passes over the difference of Vid.
+A second a point is DC for this circuit, and each point starts from the one before: a 44-point sweep
+at tt, 150 uA/V, takes 1694 iterations (385 time points) against 30,423 with a solution a point. Vid was chosen by the
+curvature of the output current at 200 uA/V and 1.75 V: +/-1 mV read the output transconductance
+0.066 % off the small-signal figure, +/-0.5 mV 0.016 % and +/-0.2 mV 0.0026 %. Against the small-signal
+method at tt (signoff sim gm, the three range codes, every point) gm_n, gm_p and the output transconductance
+agree within 0.0026 %, and on tests/cases/tanh_pair.sp within 0.0004 % (tests/test_gmx.py holds it to
+0.1 % at every point with a slope on). The case decks need the bench's tolerances: at ngspice's default
+reltol the difference of the passes was 0.08 % off.
+The offset bench's operating point, the servo on INN at a gain of 2000, took 1900 iterations on average
+(42 runs: tt, ss_cold and ff_hot, the seven common modes, samples 1 and 2). It now starts from the gm
+bench's hold (current into GP, INN at INP), which gmin stepping solves in about 700, and a one-second
+transient hands the hold over to the servo: 29,749 iterations for the 42 runs against 79,672, offsets equal
+within 1e-6 mV. Dropped on the way: gminfactor=2 alone (13 % fewer iterations), a shorter direct solve
+(itl1=20, no change), noopiter on the servo's own operating point (eight times the iterations, two runs
+lost), and the handover without noopiter, which ran for over 15 minutes at ss_cold without finishing.
+The clean-clone run of commit 25701ae took 14 min 0 s on 8 cores. Its 514 figures equal those of a sign-off
+run of 3a23e30's tree within 0.2 % each; the largest moves are trim_err 0.064 to 0.0638 % (ff_hot sample
+16), review_r2_fold_loss 8.3885 to 8.3905 % and gmt_flat 2.9233 to 2.9235 %, both at tt and 200 uA/V. The
+trim row took 28.8 core-minutes, offset 27.1, start-up 8.9 and the whole amplifier sign-off about 90.
