@@ -5,7 +5,7 @@ CONFIG := signoff/bulrail.toml
 BUILD := build
 TOOLS := ngspice iverilog vvp signoff $(PYTHON)
 
-.PHONY: all tools rtl generated layout extracted decoder flow pytest signoff sim crossings sensitivity datasheet test clean
+.PHONY: all tools rtl generated layout extracted decoder flow pytest signoff sim gm-methods crossings sensitivity datasheet test clean
 
 all: rtl
 
@@ -77,6 +77,10 @@ sim: tools extracted
 crossings: rtl extracted
 	signoff sim benches/crossings.toml gm gmloop quiescent follower startup --corner ss_cold_hv,ff_hot_lv,ss_cold_hv_reslow,ff_hot_lv_reshigh -j 2 --out $(BUILD)/crossings
 	@cat $(BUILD)/crossings/spec/table.md
+
+# the gm bench's transient sweep against the small-signal method at typical, run by hand
+gm-methods: tools extracted
+	$(PYTHON) benches/gm_methods.py --out $(BUILD)/gm_methods
 
 # gmT's mismatch sensitivity of every loop device at typical, run by hand
 sensitivity: rtl extracted

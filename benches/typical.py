@@ -63,6 +63,21 @@ def netlist():
     return "\n".join(parts)
 
 
+def prepare(folder):
+    """Lay out a run at typical in folder (header, cells, ngspice's start-up file); return the header.
+
+    spicerun reads the header, cells and folder from the variables that the sign-off sets for a
+    command bench, so they are set here for this process and its simulations.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header())
+    (folder / "cells.spice").write_text(netlist())
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                      SIGNOFF_DIR=str(folder), SPICE_USERINIT_DIR=str(folder))
+    return spicerun.header()
+
+
 def gm_figures(head, rng):
     """The gm bench's figures of one range code at code 8."""
     _, folder = spicerun.run("gm.sp", {"rng": rng, "trim": trim.TRIM_CENTRE}, head, f"gm{rng}")
@@ -76,15 +91,8 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "typical"), help="run folder")
     arguments = parser.parse_args(argv)
 
-    # lay out the run: header, cells and ngspice's start-up file
     folder = Path(arguments.out).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header())
-    (folder / "cells.spice").write_text(netlist())
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
-                      SIGNOFF_DIR=str(folder), SPICE_USERINIT_DIR=str(folder))
-    head = spicerun.header()
+    head = prepare(folder)
 
     # gm sweeps at every range code, code 8
     rows = ["| range | gmT mean (uA/V) | flatness (%) | overlap (mV) | least output gm (uA/V) | fold loss (%) |",

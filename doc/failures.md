@@ -557,8 +557,8 @@ A second a point is DC for this circuit, and each point starts from the one befo
 at tt, 150 uA/V, takes 1694 iterations (385 time points) against 30,423 with a solution a point. Vid was chosen by the
 curvature of the output current at 200 uA/V and 1.75 V: +/-1 mV read the output transconductance
 0.066 % off the small-signal figure, +/-0.5 mV 0.016 % and +/-0.2 mV 0.0026 %. Against the small-signal
-method at tt (signoff sim gm, the three range codes, every point) gm_n, gm_p and the output transconductance
-agree within 0.0026 %, and on tests/cases/tanh_pair.sp within 0.0004 % (tests/test_gmx.py holds it to
+method at tt (`make gm-methods`, which runs both on the same netlist at the three range codes; benches/gm_ac.sp
+keeps the small-signal deck) gm_n, gm_p and the output transconductance agree within 0.0026 % at every point, and on tests/cases/tanh_pair.sp within 0.0004 % (tests/test_gmx.py holds it to
 0.1 % at every point with a slope on). The case decks need the bench's tolerances: at ngspice's default
 reltol the difference of the passes was 0.08 % off.
 The offset bench's operating point, the servo on INN at a gain of 2000, took 1900 iterations on average
