@@ -93,10 +93,15 @@ The design review's own rows (doc/design_review.rst) add the fold loss (10.1 % a
 the trimmed drift from -20 to 85 C (6.24 % at ff_hot, against 5 %), the second-stage gain at the
 output extremes (5.06 at ff_hot, against 10), the flatness of every mismatch sample after its own
 trim (6.93 % at ss_cold sample 15), the follower's step response and the operating-point margins; the unmet
-ones are on signoff/pending with their causes and attempts in the design failures document. That run took
-34 min 59 s on 8 cores and ended SIGNOFF OPEN for bulrail and SIGNOFF PASS for pairs, comparator and rref;
-it is inside 45 minutes and over the 30-minute aim (signoff/pending, ci_time). Its circuit figures equal
-those of the run of commit 149ae82, which had the same circuits.
+ones are on signoff/pending with their causes and attempts in the design failures document.
+
+That run took 14 min 0 s on 8 cores. The clean-clone run of the same commit pinned to two cores (`taskset -c 0,1
+bash .ci/run`) took 45 min 39 s, inside the 60 minutes that CI allows a two-core machine, with the same
+figures. Both ended SIGNOFF OPEN for bulrail and SIGNOFF PASS for pairs, comparator and rref. Read from the
+times of the two-core run's folders, the trim row takes about 26 core-minutes, the offset row 25 and the start-up row 7.
+Every figure equals that of a sign-off run of commit 3a23e30, before the gm sweep and the offset bench were
+changed to solve each point from the one before, within 0.2 % (the design failures document, "The sign-off
+did not fit a two-core machine").
 
 The [datasheet](doc/datasheet.md) gives every row's minimum, typical and maximum figure over the five corners
 with its source, the trim and drift tables and the main curves, generated from the sign-off run that it names.

@@ -568,7 +568,7 @@ transient hands the hold over to the servo: 29,749 iterations for the 42 runs ag
 within 1e-6 mV. Dropped on the way: gminfactor=2 alone (13 % fewer iterations), a shorter direct solve
 (itl1=20, no change), noopiter on the servo's own operating point (eight times the iterations, two runs
 lost), and the handover without noopiter, which ran for over 15 minutes at ss_cold without finishing.
-The clean-clone run of commit 25701ae took 14 min 0 s on 8 cores. Its 514 figures equal those of a sign-off
+The clean-clone run of commit 25701ae took 14 min 0 s on 8 cores, and 45 min 39 s pinned to two (`taskset -c 0,1`). Its 514 figures equal those of a sign-off
 run of 3a23e30's tree within 0.2 % each; the largest moves are trim_err 0.064 to 0.0638 % (ff_hot sample
 16), review_r2_fold_loss 8.3885 to 8.3905 % and gmt_flat 2.9233 to 2.9235 %, both at tt and 200 uA/V. The
 trim row took 28.8 core-minutes, offset 27.1, start-up 8.9 and the whole amplifier sign-off about 90.
