@@ -571,4 +571,4 @@ lost), and the handover without noopiter, which ran for over 15 minutes at ss_co
 The clean-clone run of commit 25701ae took 14 min 0 s on 8 cores, and 45 min 39 s pinned to two (`taskset -c 0,1`). Its 514 figures equal those of a sign-off
 run of 3a23e30's tree within 0.2 % each; the largest moves are trim_err 0.064 to 0.0638 % (ff_hot sample
 16), review_r2_fold_loss 8.3885 to 8.3905 % and gmt_flat 2.9233 to 2.9235 %, both at tt and 200 uA/V. The
-trim row took 28.8 core-minutes, offset 27.1, start-up 8.9 and the whole amplifier sign-off about 90.
+trim row took 28.8 core-minutes, offset 27.1, start-up 8.9 and the amplifier's rows about 90 in all (from the run folders' times).
