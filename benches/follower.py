@@ -10,11 +10,18 @@ import trim  # noqa: E402
 
 
 def loop(head, rng, code, cm, label):
-    """(UGF in MHz, phase margin in degrees) of the follower loop at one range code and common mode."""
-    values, _ = spicerun.run("follower.sp", {"rng": rng, "trim": code, "cm": cm}, head, label)
+    """(UGF in MHz, phase margin in degrees) of the follower loop at one range code and common mode.
+
+    The deck's loop-gain table (frequency, loop_db, loop_deg) is kept as LABEL.dat in the run folder.
+    """
+    values, folder = spicerun.run("follower.sp", {"rng": rng, "trim": code, "cm": cm}, head, label)
     for name in ("ugf_mhz", "pm_deg"):
         if name not in values:
             raise RuntimeError(f"{label}: no {name} printed")
+    table = folder / "bode.dat"
+    if not table.is_file():
+        raise RuntimeError(f"{label}: no loop-gain table {table} written")
+    table.rename(folder / f"{label}.dat")
     return values["ugf_mhz"], values["pm_deg"]
 
 

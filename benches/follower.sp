@@ -15,6 +15,10 @@ ac dec 40 1k 1g
 let loop = -v(out)/v(inn)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+* loop gain table, for the datasheet's Bode plot
+set wr_singlescale
+set wr_vecnames
+wrdata bode.dat loop_db loop_deg
 let crossover = 0
 meas ac crossover when loop_db=0 fall=1
 let phase = 0

@@ -28,6 +28,9 @@ EXTREMES = ("ss_cold_reslow", "ff_hot_reshigh")
 RANGE_CODES = {0: 100, 1: 150, 2: 200}
 TRIM_LIMIT_PCT = 5.0
 FLAT_LIMIT_PCT = 8.0
+BODE_ROW = "ugf"  # its common modes are the Bode plot's
+BODE_RANGE = 1  # 150 uA/V, the ugf row's range code
+BODE_COLUMNS = ["frequency", "loop_db", "loop_deg"]
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TRIM_KEYS = ("untrimmed_pct", "trim_code", "trimmed_100_pct", "trimmed_150_pct", "trimmed_200_pct")
@@ -221,6 +224,59 @@ def read_gm(folder, corner, rng):
     return cm, gmt * 1e6
 
 
+def cm_folder(corner, cm):
+    """The run folder that signoff gives a bench at one corner and common mode: tt_cm_vdd_2 for vdd/2."""
+    return f"{corner}_cm_{cm.replace('/', '_')}"
+
+
+def read_bode_table(path):
+    """A loop-gain table of the follower bench: (frequency in Hz, gain in dB, phase in deg)."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: no such file (the follower bench of this run kept no loop-gain table)")
+    lines = path.read_text().splitlines()
+    header = lines[0].split() if lines else []
+    if header != BODE_COLUMNS:
+        raise DataError(f"{path}: header is {' '.join(header) or 'empty'}, not {' '.join(BODE_COLUMNS)}")
+
+    # parse every point
+    points = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(BODE_COLUMNS):
+            raise DataError(f"{path}:{number}: {len(fields)} fields, the header has {len(BODE_COLUMNS)}")
+        try:
+            point = [float(field) for field in fields]
+        except ValueError:
+            raise DataError(f"{path}:{number}: {line.strip()!r} is not {len(BODE_COLUMNS)} numbers") from None
+        if not all(math.isfinite(value) for value in point):
+            raise DataError(f"{path}:{number}: {line.strip()!r} is not finite")
+        points.append(point)
+    if len(points) < 2:
+        raise DataError(f"{path}: {len(points)} points, at least 2 expected")
+    frequency, gain, phase = np.array(points).T
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise DataError(f"{path}: frequencies are not positive and rising")
+    return frequency, gain, phase
+
+
+def read_bode(folder, corners, common_modes):
+    """The follower's loop gain at 150 uA/V: (corner, cm) -> (frequency, dB, deg), every table present."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DataError(f"{folder}: no such folder (no follower bench in this run)")
+    return {(corner, cm): read_bode_table(folder / cm_folder(corner, cm) / f"follower{BODE_RANGE}.dat")
+            for corner in corners for cm in common_modes}
+
+
+def bode_corners(folder):
+    """tt, and each crossed corner of which the follower folder holds a run."""
+    held = [corner for corner in EXTREMES if list(Path(folder).glob(cm_folder(corner, "*")))]
+    return (TYPICAL,) + tuple(held)
+
+
 def read_pending(path):
     """signoff/pending as key -> reason."""
     pending = {}
@@ -342,6 +398,11 @@ def join_words(words):
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
+def cm_text(cm):
+    """A common mode of a row's at as text: 0.1 V, VDD/2, VDD-0.1 V."""
+    return cm.replace("vdd", "VDD") + ("" if "/" in cm else " V")
+
+
 def with_unit(text, unit):
     return f"{text} {unit}" if unit else text
 
@@ -411,6 +472,41 @@ def plot_gm(curves, corners, name):
     figure.text(0.01, 0.005, name, fontsize=7, color="grey")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     data = png(figure, name, "bulrail gmT over common mode")
+    plt.close(figure)
+    return data
+
+
+def plot_bode(curves, corners, margin, name):
+    """Follower loop gain and phase over frequency, each corner and common mode."""
+    import matplotlib.pyplot as plt
+
+    colours = corner_colours(corners)
+    common_modes = list(dict.fromkeys(cm for _, cm in curves))
+    styles = dict(zip(common_modes, ("-", "--", ":")))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    for (corner, cm), (frequency, gain, phase) in curves.items():
+        top.semilogx(frequency, gain, styles[cm], color=colours[corner], linewidth=1)
+        bottom.semilogx(frequency, phase, styles[cm], color=colours[corner], linewidth=1)
+    top.axhline(0, color="grey", linewidth=0.8)
+    bottom.axhline(margin - 180, color="grey", linewidth=0.8)
+
+    # legend by corner colour and common-mode line style
+    for corner in dict.fromkeys(corner for corner, _ in curves):
+        top.plot([], [], "-", color=colours[corner], label=corner)
+    for cm in common_modes:
+        top.plot([], [], styles[cm], color="grey", label=f"cm {cm_text(cm)}")
+    top.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    top.set_ylabel("loop gain (dB)")
+    top.set_title(f"follower loop gain, {RANGE_CODES[BODE_RANGE]} uA/V after trim, 10 pF || 50 kOhm", fontsize=10)
+    bottom.set_ylabel("loop phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    lowest = min(frequency[0] for frequency, _, _ in curves.values())
+    bottom.text(lowest, margin - 180, f" {number(margin)} deg margin", fontsize=7, color="grey", va="bottom")
+    for axes in (top, bottom):
+        axes.grid(True, which="both", linewidth=0.3)
+    figure.text(0.01, 0.005, name, fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    data = png(figure, name, "bulrail follower loop gain")
     plt.close(figure)
     return data
 
@@ -626,14 +722,42 @@ def write_sheet(context):
             "the two crossed corners. The lower panel is the deviation from each curve's own mean, against "
             "the specification's 8 %.", "",
             "![gmT over common mode at the three range codes](datasheet_gmt.png)", "",
-            "The follower's Bode plot is not shown, because the follower bench of that run keeps only its "
-            "unity-gain frequency and phase margin, not the loop gain over frequency.", ""]
+            f"The follower's loop gain and phase from the follower bench of the {name}, at 150 uA/V after the "
+            f"trim, into 10 pF parallel 50 kOhm, at common modes {context['bode_cms']}, at tt and the two "
+            "crossed corners; the grey lines mark 0 dB and the phase of the specification's least margin.", "",
+            "![Follower loop gain and phase at three common modes](datasheet_bode.png)", ""]
 
     # layout
     out += ["## Layout", "",
             "The drawn core holds the input pairs with their replicas, the comparator and the Rref strings.", "",
             "![The drawn core: pairs, comparator and rref](core_layout.png)", ""]
     return "\n".join(out)
+
+
+def bode_common_modes(rows):
+    """The common modes of the ugf row, at which the follower bench runs."""
+    spec = next((spec for spec in rows if spec["name"] == BODE_ROW), None)
+    common_modes = (spec or {}).get("at", {}).get("cm")
+    if not common_modes:
+        raise DataError(f"{LIMITS}: row {BODE_ROW} names no common modes")
+    return [str(cm) for cm in common_modes]
+
+
+def least_margin(rows):
+    """The pm row's least phase margin, in degrees."""
+    spec = next((spec for spec in rows if spec["name"] == "pm"), None)
+    if not spec or "min" not in spec:
+        raise DataError(f"{LIMITS}: row pm has no min")
+    return spec["min"]
+
+
+def build_bode(run, name):
+    """Only the Bode plot, from a run of the follower bench alone (signoff sim ... follower)."""
+    folder = Path(run) / "spec" / "follower"
+    corners, rows, _ = read_rows(LIMITS, PROJECT)
+    bode = read_bode(folder, bode_corners(folder), bode_common_modes(rows))
+    print(f"datasheet: {len(bode)} follower loop-gain tables from {folder}", flush=True)
+    return {"datasheet_bode.png": plot_bode(bode, corners, least_margin(rows), name)}
 
 
 def build(run, name):
@@ -665,9 +789,9 @@ def build(run, name):
         for rng in RANGE_CODES:
             curves[(corner, rng)] = read_gm(spec_folder / "gm", corner, rng)
     print(f"datasheet: {len(curves)} gm sweeps", flush=True)
-    if list((spec_folder / "follower").glob("*/follower*.dat")):
-        print("datasheet: note: the follower bench now keeps loop-gain data, which this script does not plot yet",
-              file=sys.stderr)
+    common_modes = bode_common_modes(rows)
+    bode = read_bode(spec_folder / "follower", (TYPICAL,) + EXTREMES, common_modes)
+    print(f"datasheet: {len(bode)} follower loop-gain tables", flush=True)
 
     context = {
         "name": name,
@@ -682,9 +806,11 @@ def build(run, name):
         "samples": samples,
         "drift": drift,
         "budget": budget,
+        "bode_cms": join_words(cm_text(cm) for cm in common_modes),
     }
     return {
         "datasheet_gmt.png": plot_gm(curves, corners, name),
+        "datasheet_bode.png": plot_bode(bode, corners, least_margin(rows), name),
         "datasheet_trim.png": plot_trim(trim, corners, name),
         "datasheet.md": write_sheet(context).encode(),
     }
@@ -696,6 +822,9 @@ def main(argv=None):
     parser.add_argument("--name", required=True,
                         help='the run\'s name, for example "clean-clone run of commit abc1234, 27 min 10 s"')
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for datasheet.md and its plots")
+    parser.add_argument("--bode-only", action="store_true",
+                        help="write only datasheet_bode.png, from a run of the follower bench alone; "
+                             "tt must be in it, and each crossed corner that it holds is plotted")
     arguments = parser.parse_args(argv)
     if not arguments.name.strip():
         parser.error("--name is empty")
@@ -709,7 +838,8 @@ def main(argv=None):
     matplotlib.use("Agg")
 
     try:
-        files = build(arguments.run, arguments.name.strip())
+        make = build_bode if arguments.bode_only else build
+        files = make(arguments.run, arguments.name.strip())
     except DataError as error:
         print(f"datasheet: {error}; nothing written", file=sys.stderr)
         return 1

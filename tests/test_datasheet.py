@@ -189,3 +189,85 @@ def test_figures_print_to_four_digits():
     assert datasheet.number(0.031234) == "0.03123"
     assert datasheet.number(-14.12) == "-14.12"
     assert datasheet.number(0.0) == "0"
+
+
+# follower loop-gain tables
+
+BODE_CMS = ["0.1", "vdd/2", "vdd-0.1"]
+
+
+def bode_run(tmp_path, corners=("tt",)):
+    """A run folder of the follower bench alone, the fixture table at every corner and common mode."""
+    run = tmp_path / "run"
+    for corner in corners:
+        for cm in BODE_CMS:
+            folder = run / "spec" / "follower" / datasheet.cm_folder(corner, cm)
+            folder.mkdir(parents=True)
+            shutil.copy(CASES / "bode.dat", folder / "follower1.dat")
+    return run
+
+
+def test_a_loop_gain_table_is_read():
+    frequency, gain, phase = datasheet.read_bode_table(CASES / "bode.dat")
+    assert list(frequency) == [1e3, 1e4, 1e5, 1e6, 1e7]
+    assert gain[0] == pytest.approx(70.262880747)
+    assert phase[-1] == pytest.approx(-157.83754473)
+
+
+def test_the_common_modes_are_those_of_the_ugf_row():
+    _, rows, _ = datasheet.read_rows(datasheet.LIMITS, datasheet.PROJECT)
+    assert datasheet.bode_common_modes(rows) == BODE_CMS
+    assert datasheet.cm_folder("tt", "vdd/2") == "tt_cm_vdd_2"
+
+
+def test_the_bode_plot_is_made_from_the_tables(tmp_path):
+    run = bode_run(tmp_path, ("tt", "ff_hot_reshigh"))
+    folder = run / "spec" / "follower"
+    assert datasheet.bode_corners(folder) == ("tt", "ff_hot_reshigh")
+    assert len(datasheet.read_bode(folder, ("tt", "ff_hot_reshigh"), BODE_CMS)) == 6
+    out = tmp_path / "out"
+    out.mkdir()
+    assert datasheet.main(["--bode-only", "--run", str(run), "--name", "test run", "--out", str(out)]) == 0
+    assert [path.name for path in out.iterdir()] == ["datasheet_bode.png"]
+    data = (out / "datasheet_bode.png").read_bytes()
+    assert data.startswith(b"\x89PNG") and b"test run" in data
+    assert len(data) < 100_000
+
+
+@pytest.mark.parametrize("change", [
+    ("frequency         loop_db", "frequency         gain"),
+    ("-8.8624068379e+01", "-8.86240683T9e+01"),
+    ("-8.8624068379e+01", "nan"),
+    ("-8.8624068379e+01", ""),
+    ("1.0000000000e+05", "1.0000000000e+03"),
+])
+def test_a_garbled_table_fails(tmp_path, change):
+    path = tmp_path / "follower1.dat"
+    path.write_text((CASES / "bode.dat").read_text().replace(*change, 1))
+    with pytest.raises(datasheet.DataError):
+        datasheet.read_bode_table(path)
+
+
+def test_a_header_alone_fails(tmp_path):
+    path = tmp_path / "follower1.dat"
+    path.write_text((CASES / "bode.dat").read_text().splitlines()[0] + "\n")
+    with pytest.raises(datasheet.DataError, match="0 points"):
+        datasheet.read_bode_table(path)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot_reshigh"])
+def test_a_missing_table_fails_and_writes_nothing(tmp_path, corner):
+    run = bode_run(tmp_path, ("tt", "ff_hot_reshigh"))
+    (run / "spec" / "follower" / datasheet.cm_folder(corner, "vdd-0.1") / "follower1.dat").unlink()
+    with pytest.raises(datasheet.DataError, match="no such file"):
+        datasheet.read_bode(run / "spec" / "follower", ("tt", "ff_hot_reshigh"), BODE_CMS)
+    out = tmp_path / "out"
+    out.mkdir()
+    assert datasheet.main(["--bode-only", "--run", str(run), "--name", "test run", "--out", str(out)]) == 1
+    assert list(out.iterdir()) == []
+
+
+def test_a_run_without_tt_fails(tmp_path):
+    run = bode_run(tmp_path, ("ff_hot_reshigh",))
+    with pytest.raises(datasheet.DataError, match="no such file"):
+        datasheet.build_bode(run, "test run")

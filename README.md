@@ -129,7 +129,7 @@ signoff/pending, which lists each row, part and fault not yet met or built, with
 | `make flow` | takes rtl/rref_decoder.sv through the kit's stock OpenROAD flow (sky130hd, slow and fast corners), as the sign-off's flow bench does |
 | `make gm-methods` | the gm bench's transient sweep against the small-signal method it replaced (benches/gm_ac.sp) at typical, every point of the three range codes, run by hand |
 | `make crossings` | the quickest benches at the supply, temperature and passive crossings beyond the locked corners, run by hand |
-| `make datasheet NAME="..."` | writes doc/datasheet.md and its plots from a finished sign-off run (RUN, default build/signoff/bulrail) and names that run in it; needs matplotlib |
+| `make datasheet NAME="..."` | writes doc/datasheet.md and its plots from a finished sign-off run (RUN, default build/signoff/bulrail) and names that run in it; needs matplotlib; `python3 doc/datasheet.py --bode-only --run RUN --name ...` writes only doc/datasheet_bode.png, from a run of the follower bench alone |
 
 `bash .ci/run` installs the packages it needs and calls `make test`.
 
