@@ -44,6 +44,24 @@ TEMPERATURES = (-20.0, 85.0)
 SOURCE_OHMS = 1e3
 NOISE_HZ = 10e3
 
+# gm/Id columns of the sense mirrors' diodes in the loop table: MP12, MN14 (N side), MN12, MP14 (P side)
+SENSE_DIODES = ("gidp12", "gidn14", "gidn12", "gidp14")
+
+# each sense mirror's stages: gm/Id column, kind, gate and the drain and source nets of its two devices
+SENSE_MIRRORS = {
+    "sense_n": (("gidp12", "pfet_01v8_lvt", "DNS", (("DNS", "VDD"), ("NR", "VDD"))),
+                ("gidn14", "nfet_01v8", "NR", (("NR", "VSS"), ("SNR", "VSS")))),
+    "sense_p": (("gidn12", "nfet_01v8_lvt", "DPS", (("DPS", "VSS"), ("PR", "VSS"))),
+                ("gidp14", "pfet_01v8", "PR", (("PR", "VDD"), ("SPR", "VDD")))),
+}
+
+# the summing stage's devices whose current reaches its output: O1, O2 sinks and the mirror load
+SUM_DEVICES = (("gm_s1_us", "nfet_01v8", "NS", ("O1", "VSS")), ("gm_s2_us", "nfet_01v8", "NS", ("O2", "VSS")),
+               ("gm_l1_us", "pfet_01v8_lvt", "X1", ("X1", "VDD")), ("gm_l2_us", "pfet_01v8_lvt", "X1", ("P", "VDD")))
+
+# relative step of the model's slopes
+SLOPE_STEP = 1e-3
+
 # each device's gate is found by steps of this many volts per neper of current error
 GATE_STEP = 0.03
 GATE_STEPS = 40
@@ -109,9 +127,10 @@ def comparator_figures(head, rng=RANGE, label="model_comparator"):
     """dV, gmf, T1's level and offset, Ib and Rref at the code from the comparator's blocks."""
     values, _ = spicerun.run("model_comparator.sp", {"rng": rng, "trim": TRIM, "vout": CASCODE_LEVEL},
                              head, label)
-    names = ("dv_mv", "va", "vab_mv", "vcd_mv", "ib_ua", "ib4_ua", "rcd_kohm",
+    names = ("dv_mv", "va", "vab_mv", "vcd_mv", "ib_ua", "ib4_ua", "rcd_kohm", "io1_ua", "io2_ua",
              "gm26_us", "gm27_us", "gm28_us", "gm29_us")
-    dv_mv, va, vab_mv, vcd_mv, ib_ua, ib4_ua, rcd_kohm, gm26, gm27, gm28, gm29 = need(values, names, "comparator")
+    dv_mv, va, vab_mv, vcd_mv, ib_ua, ib4_ua, rcd_kohm, io1_ua, io2_ua, gm26, gm27, gm28, gm29 = need(
+        values, names, "comparator")
     if not (dv_mv > 0 and rcd_kohm > 0 and ib_ua > 0 and vab_mv > 0):
         raise ValueError(f"comparator: implausible bias (dV {dv_mv} mV, R_CD {rcd_kohm} kOhm, Ib {ib_ua} uA)")
     rref = rcd_kohm * 1e3 / 2
@@ -126,17 +145,19 @@ def comparator_figures(head, rng=RANGE, label="model_comparator"):
         "gm_t1_over_t2": (gm26 + gm27) / (gm28 + gm29),
         "offset_ratio": 1.0 - dv_mv / vab_mv,
         "v_cd": v_cd,
+        "outputs": (io1_ua * 1e-6, io2_ua * 1e-6),
     }
 
 
-def loop_tables(head, level_a, vdd, ut):
+def loop_tables(head, level_a, ut, label):
     """Tables against the control current at each common mode from the loop's blocks."""
     params = {"rng": RANGE, "trim": TRIM, "cmstep": CM_STEP, "margin": MARGIN, "va": level_a}
     params.update({f"ictl{index + 1}": control for index, control in enumerate(CONTROLS)})
-    _, folder = spicerun.run("model_loop.sp", params, head, "model_loop")
+    _, folder = spicerun.run("model_loop.sp", params, head, label)
     names = ("cm", "ictl", "vid", "in", "ip", "tailn", "tailp", "convn", "convp", "biasa", "biasb", "fold",
-             "dn", "dp", "sn", "sp")
+             "dn", "dp", "sn", "sp") + SENSE_DIODES
     table = read_columns(folder / "loop.dat", names)
+    (folder / "loop.dat").rename(folder / f"{label}.dat")
     if np.any(table["vid"] == 0):
         raise ValueError("loop.dat: vid is zero")
 
@@ -163,6 +184,7 @@ def loop_tables(head, level_a, vdd, ut):
             "slope_p": gmt.Table(controls, gmt.slope_factor(tail_p, gm_p, ut)),
             "fold_reference": gmt.Table(controls, np.abs(table["fold"][rows])),
             "levels": {name: gmt.Table(controls, table[name][rows]) for name in ("dn", "dp", "sn", "sp")},
+            "gm_over_id": {name: gmt.Table(controls, table[name][rows]) for name in SENSE_DIODES},
         })
     return points
 
@@ -172,6 +194,7 @@ def replica_fits(head, level_a, low, high, v_ab, ut, label):
     _, folder = spicerun.run("model_replicas.sp", {"va": level_a, "ilow": low, "ihigh": high, "vab": v_ab},
                              head, label)
     table = read_columns(folder / "replicas.dat", ("kind", "tail", "vdiff", "chord"))
+    (folder / "replicas.dat").rename(folder / f"{label}.dat")
     fits = []
     for which in (0, 1):
         rows = table["kind"] == which
@@ -272,8 +295,63 @@ def device_sigma(netlist, coefficients, cell, kind, gate, terminals):
     return budget.vt_sigma(coefficients[kind], float(size["w"]), float(size["l"]), float(size.get("mult", 1)))
 
 
-def error_terms(head, netlist, comparator, model_mean, v_ab, full):
-    """The error budget's terms at this corner; the after-trim terms only where full is set."""
+def summing_stage(head, comparator, label="model_sum"):
+    """gm in S of the summing stage's sinks and mirror load at the loop's balance, O1 and O2 equal."""
+    io1, io2 = comparator["outputs"]
+    if not (io1 > 0 and io2 > 0):
+        raise ValueError(f"comparator: output currents {io1:.4g} and {io2:.4g} A")
+    values, _ = spicerun.run("model_sum.sp", {"rng": RANGE, "trim": TRIM, "io": (io1 + io2) / 2}, head, label)
+    names = [name for name, *_ in SUM_DEVICES]
+    offset, *gms = need(values, ["p_x1_mv"] + names, "summing stage")
+    if abs(offset) > 1.0 or not all(gm > 0 for gm in gms):
+        raise ValueError(f"summing stage: P {offset:.3g} mV off X1, gm {gms} uS")
+    return {name: gm * 1e-6 for name, gm in zip(names, gms)}
+
+
+def mismatch_slopes(point, comparator, replicas, ut):
+    """d ln gmT/d ln I of each converter kind's tail and d ln gmT/d I_out (1/A) at one common mode.
+
+    From the model's balance: each converter's tail table scaled, and the summing stage's output offset
+    added to the current that T1 must carry.
+    """
+    def solved(moved_point, moved_comparator):
+        return gmt.loop_gmt(moved_point, moved_comparator, *replicas, ut)[0]
+
+    slopes = {}
+    for kind in ("conv_n", "conv_p"):
+        slopes[kind] = gmt.log_slope(lambda u: solved({**point, kind: gmt.scaled(point[kind], 1.0 + u)}, comparator),
+                                     SLOPE_STEP)
+    _, current = gmt.balance(comparator["dv"], comparator["gmf2"] * comparator["gm_t1_over_t2"],
+                             comparator["gmf2"], comparator["rref"], comparator["offset_ratio"])
+    slopes["output"] = gmt.log_slope(lambda u: solved(point, {**comparator, "offset_current": u}),
+                                     SLOPE_STEP * current)
+    return slopes
+
+
+def model_drift(model_mean, vdd, temp):
+    """The model's mean gmT at each end of the temperature range against the trim's 27 C, in %, at 1.8 V.
+
+    Every loop block is simulated again at each temperature: comparator, Rref and Ib, the tails, sense
+    ratios and mirrors, and the replicas' I-V with each kind's slope factor.
+    """
+    means = {}
+    for which in (TRIM_TEMP,) + TEMPERATURES:
+        if which == temp and vdd == TRIM_VDD:
+            means[which] = model_mean
+            continue
+        label = f"drift_{'m' if which < 0 else 'p'}{abs(which):.0f}"
+        *_, predicted = solve_loop(spicerun.header(temp=which, vdd=TRIM_VDD), gmt.thermal_voltage(which), label)
+        values = [row[1] for row in predicted]
+        if not values or not all(np.isfinite(value) and value > 0 for value in values):
+            raise ValueError(f"{label}: no gmT at every common mode ({values})")
+        means[which] = np.mean(values)
+    return {which: (means[which] / means[TRIM_TEMP] - 1) * 100 for which in TEMPERATURES}
+
+
+def error_terms(head, netlist, solved, model_mean, v_ab, vdd, temp):
+    """The error budget's terms at this corner, the sense and summing-stage terms at mid-rail, and the drift."""
+    comparator, points, replicas, predicted = solved
+    ut = gmt.thermal_voltage(temp)
     trim_head = spicerun.header(temp=TRIM_TEMP, vdd=TRIM_VDD)
 
     # Rref's own move from typical at 27 C, and the spread of the resistor corners there
@@ -300,17 +378,73 @@ def error_terms(head, netlist, comparator, model_mean, v_ab, full):
             v_ab, comparator["v_cd"]),
     }
 
-    # after the trim at range 150: the other ranges, then the temperature ends, converter factor held
-    residue, drift = float("nan"), float("nan")
-    if full:
-        base = balance_conductance(reference) / NOMINAL_US[RANGE]
-        residue = max((abs(balance_conductance(comparator_figures(trim_head, rng, f"budget_range{rng}"))
-                           / nominal / base - 1) * 100 for rng, nominal in NOMINAL_US.items() if rng != RANGE))
-        drift = max(abs(balance_conductance(comparator_figures(spicerun.header(temp=temp, vdd=TRIM_VDD), RANGE,
-                                                               f"budget_temp{temp:+.0f}"))
-                        / balance_conductance(reference) - 1) * 100 for temp in TEMPERATURES)
-    return budget.error_budget(untrimmed, rref_pct, max(abs(value) for value in spread), sigma, residue, drift,
-                               TRIM_STEP_PCT)
+    # the sense mirrors and the summing stage at every common mode, through the model's own slopes
+    mirrors = {name: [(column, [device_sigma(netlist, coefficients, "gm_sense", kind, gate, nets) for nets in pair])
+                      for column, kind, gate, pair in stages] for name, stages in SENSE_MIRRORS.items()}
+    gms = summing_stage(head, comparator)
+    outputs = [(gms[name], device_sigma(netlist, coefficients, "comp_sum", kind, gate, nets))
+               for name, kind, gate, nets in SUM_DEVICES]
+    over_cm = []
+    for point, row in zip(points, predicted):
+        if not MARGIN - 1e-9 <= row[0] <= vdd - MARGIN + 1e-9:
+            continue
+        slopes = mismatch_slopes(point, comparator, replicas, ut)
+        terms = {"comp_sum": budget.output_current_mismatch_pct(slopes["output"], outputs)}
+        for name, kind in (("sense_n", "conv_n"), ("sense_p", "conv_p")):
+            terms[name] = budget.mirror_mismatch_pct(
+                slopes[kind], [(point["gm_over_id"][column](row[4]), *pair) for column, pair in mirrors[name]])
+        over_cm.append((row[0], terms))
+    middle = {name: float(np.interp(vdd / 2, [cm for cm, _ in over_cm], [terms[name] for _, terms in over_cm]))
+              for name in over_cm[0][1]}
+    for name in middle:
+        sigma[name] = max(terms[name] for _, terms in over_cm)
+
+    # after the trim at range 150: the other ranges, then the model itself at the temperature ends
+    ranges = {rng: balance_conductance(comparator_figures(trim_head, rng, f"budget_range{rng}")) / nominal
+              for rng, nominal in NOMINAL_US.items()}
+    residue = max(abs(ranges[rng] / ranges[RANGE] - 1) * 100 for rng in ranges if rng != RANGE)
+    drift = model_drift(model_mean, vdd, temp)
+    return budget.error_budget(untrimmed, rref_pct, max(abs(value) for value in spread), sigma, residue,
+                               max(abs(value) for value in drift.values()), TRIM_STEP_PCT), middle, drift
+
+
+def solve_loop(head, ut, prefix):
+    """The loop's balance at every common mode from its blocks at one header's conditions.
+
+    Returns the comparator's figures, the loop tables, both replica fits and, a row a common mode,
+    (cm, gmT, gm_n, gm_p, control, V_AB).
+    """
+    comparator = comparator_figures(head, label=f"{prefix}_comparator")
+    v_ab_estimate, _ = gmt.balance(comparator["dv"], comparator["gmf2"], comparator["gmf2"], comparator["rref"],
+                                   comparator["offset_ratio"])
+
+    # loop blocks over common mode, then each replica kind around the currents that it carries
+    points = loop_tables(head, comparator["level_a"], ut, f"{prefix}_loop")
+    middle = points[len(points) // 2]
+    centre = np.sqrt(CONTROLS[0] * CONTROLS[-1])
+    tail = 0.5 * (middle["conv_n"](centre) + middle["conv_p"](centre))
+    low, high = tail / 2, tail * 2
+    for attempt in range(SPAN_ATTEMPTS):
+        label = f"{prefix}_replicas" if attempt == 0 else f"{prefix}_replicas_span{attempt}"
+        replicas = replica_fits(head, comparator["level_a"], low, high, v_ab_estimate, ut, label)
+
+        # predict gmT at each common mode
+        predicted = []
+        for point in points:
+            value, gm_n, gm_p, control, v_ab = gmt.loop_gmt(point, comparator, *replicas, ut)
+            predicted.append((point["cm"], value, gm_n, gm_p, control, v_ab))
+
+        # stop once the replica I-V spans every current of the balance, else widen it to them
+        carried = [point[kind](row[4]) for point, row in zip(points, predicted) for kind in ("conv_n", "conv_p")]
+        carried = [current for current in carried if current > 0.05 * max(carried)]
+        if attempt > 0 and all(fit.covers(carried) for fit in replicas):
+            break
+        low, high = min(carried) / SPAN_MARGIN, max(carried) * SPAN_MARGIN
+    else:
+        raise ValueError(f"{prefix}: the replica I-V does not span the balance currents after {SPAN_ATTEMPTS} fits")
+    print(f"{prefix}: replica I-V spans {min(carried) * 1e6:.4g} to {max(carried) * 1e6:.4g} uA of the balance",
+          flush=True)
+    return comparator, points, replicas, predicted
 
 
 def transistor_sweep(head, vdd):
@@ -328,39 +462,12 @@ def main():
     ut = gmt.thermal_voltage(temp)
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
-    # comparator, reference resistor and T2's balance
-    comparator = comparator_figures(head)
-    v_ab_estimate, current = gmt.balance(comparator["dv"], comparator["gmf2"], comparator["gmf2"],
-                                         comparator["rref"], comparator["offset_ratio"])
+    # the loop's balance at every common mode from its blocks
+    solved = solve_loop(head, ut, "model")
+    comparator, points, replicas, predicted = solved
     print(f"rref_kohm = {comparator['rref'] / 1e3:.5g}")
     print(f"dv_mv = {comparator['dv'] * 1e3:.5g}")
     print(f"gmf2_us = {comparator['gmf2'] * 1e6:.5g}")
-
-    # loop blocks over common mode, then each replica kind around the currents that it carries
-    points = loop_tables(head, comparator["level_a"], vdd, ut)
-    middle = points[len(points) // 2]
-    centre = np.sqrt(CONTROLS[0] * CONTROLS[-1])
-    tail = 0.5 * (middle["conv_n"](centre) + middle["conv_p"](centre))
-    low, high = tail / 2, tail * 2
-    for attempt in range(SPAN_ATTEMPTS):
-        label = "model_replicas" if attempt == 0 else f"model_replicas_span{attempt}"
-        replicas_n, replicas_p = replica_fits(head, comparator["level_a"], low, high, v_ab_estimate, ut, label)
-
-        # predict gmT at each common mode
-        predicted = []
-        for point in points:
-            value, gm_n, gm_p, control, v_ab = gmt.loop_gmt(point, comparator, replicas_n, replicas_p, ut)
-            predicted.append((point["cm"], value, gm_n, gm_p, control, v_ab))
-
-        # stop once the replica I-V spans every current of the balance, else widen it to them
-        carried = [point[kind](row[4]) for point, row in zip(points, predicted) for kind in ("conv_n", "conv_p")]
-        carried = [current for current in carried if current > 0.05 * max(carried)]
-        if attempt > 0 and replicas_n.covers(carried) and replicas_p.covers(carried):
-            break
-        low, high = min(carried) / SPAN_MARGIN, max(carried) * SPAN_MARGIN
-    else:
-        raise ValueError(f"the replica I-V does not span the balance currents after {SPAN_ATTEMPTS} fits")
-    print(f"replica I-V spans {min(carried) * 1e6:.4g} to {max(carried) * 1e6:.4g} uA of the balance", flush=True)
 
     # the transistors at the same corner
     cm, simulated = transistor_sweep(head, vdd)
@@ -419,11 +526,15 @@ def main():
     print(f"vn_transistor_nv = {simulated_noise:.4g}")
     print(f"noise model against .noise: {100 * (predicted_noise * 1e9 / simulated_noise - 1):+.1f} %")
 
-    # error budget, the after-trim terms at the typical corner
-    terms = error_terms(head, netlist, comparator, model_mean, row[5], os.environ.get("SIGNOFF_CORNER") == "tt")
+    # error budget; the sense and summing-stage terms at mid-rail, where make sensitivity reads them
+    terms, middle, drift = error_terms(head, netlist, solved, model_mean, row[5], vdd, temp)
+    print(f"mismatch sigma at {vdd / 2:.3g} V common mode: "
+          + ", ".join(f"{name} {value:.3f} %" for name, value in middle.items())
+          + f", gm_sense {np.hypot(middle['sense_n'], middle['sense_p']):.3f} %")
+    print(f"model drift from {TRIM_TEMP:g} C at {TRIM_VDD:g} V: "
+          + ", ".join(f"{which:+g} C {value:+.3f} %" for which, value in drift.items()))
     for name, value in terms.items():
-        if np.isfinite(value):
-            print(f"budget_{name}_pct = {value:.3f}")
+        print(f"budget_{name}_pct = {value:.3f}")
 
     print(f"err_pct = {max(abs(error) for error in errors):.4f}")
 

@@ -55,6 +55,8 @@ let vcd_mv = 0
 let ib_ua = 0
 let ib4_ua = 0
 let rcd_kohm = 0
+let io1_ua = 0
+let io2_ua = 0
 
 * solve the operating point and read the bias
 op
@@ -65,7 +67,9 @@ let vcd_mv = 1e3*(v(c) - v(d))
 let ib_ua = 1e6*i(vms3)
 let ib4_ua = 1e6*i(vms4)
 let rcd_kohm = 1e-3*(v(c) - v(d))/i(vrc)
-print dv_mv va vab_mv vcd_mv ib_ua ib4_ua rcd_kohm
+let io1_ua = 1e6*i(vo1)
+let io2_ua = 1e6*i(vo2)
+print dv_mv va vab_mv vcd_mv ib_ua ib4_ua rcd_kohm io1_ua io2_ua
 destroy
 
 * read MP26 and MP29 from GP1, then MP28 and MP27 from GM1

@@ -1,4 +1,4 @@
-* model_loop: the pairs' gm at their drains, the tail, converter and comparator bias currents and the pairs' drain and source levels over common mode, the loop cut at the tails' control
+* model_loop: the pairs' gm at their drains, the tail, converter and comparator bias currents, the sense mirrors' gm/Id and the pairs' drain and source levels over common mode, the loop cut at the tails' control
 .include $ROOT/benches/codes.sp
 .param rng=1 trim=8 cmstep=0.08 margin=0.05 va=0.7
 .param ictl1=0.6u ictl2=1.2u ictl3=2.4u ictl4=4.8u ictl5=9.6u
@@ -104,6 +104,10 @@ let dn = vector(rows)
 let dp = vector(rows)
 let sn = vector(rows)
 let sp = vector(rows)
+let gidp12 = vector(rows)
+let gidn14 = vector(rows)
+let gidn12 = vector(rows)
+let gidp14 = vector(rows)
 let row = 0
 let index = 0
 while index < points
@@ -128,6 +132,11 @@ while index < points
     let dp[row] = v(dp1)
     let sn[row] = v(psn)
     let sp[row] = v(psp)
+    * gm/Id of the sense mirrors' diodes, N side then P side
+    let gidp12[row] = @m.xsense.xmp12.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.xsense.xmp12.msky130_fd_pr__pfet_01v8_lvt[id])
+    let gidn14[row] = @m.xsense.xmn14.msky130_fd_pr__nfet_01v8[gm]/abs(@m.xsense.xmn14.msky130_fd_pr__nfet_01v8[id])
+    let gidn12[row] = @m.xsense.xmn12.msky130_fd_pr__nfet_01v8_lvt[gm]/abs(@m.xsense.xmn12.msky130_fd_pr__nfet_01v8_lvt[id])
+    let gidp14[row] = @m.xsense.xmp14.msky130_fd_pr__pfet_01v8[gm]/abs(@m.xsense.xmp14.msky130_fd_pr__pfet_01v8[id])
     destroy
 
     * read each pair's gm from the 1 Hz small-signal response
@@ -145,6 +154,6 @@ end
 * write the table
 setplot const
 setscale cm
-wrdata loop.dat ictl vid in ip tailn tailp convn convp biasa biasb fold dn dp sn sp
+wrdata loop.dat ictl vid in ip tailn tailp convn convp biasa biasb fold dn dp sn sp gidp12 gidn14 gidn12 gidp14
 .endc
 .end

@@ -129,7 +129,7 @@ estimated wire loads; the R3 figures are on Magic's own netlist of each leaf.
      - medium
      - the sensitivity bench (`make sensitivity`) put comp_sum's O1/O2 sinks and mirror load first, about 2 % of gmT sigma each: both at four times the area (same W/L), predicted sigma 5.0 % (runs by hand on the old sizes) to 3.47 % (`make sensitivity` on commit db7f2c4); Rs 82.3 kOhm centres the crossed corners
      - row trim_err (design aim 4 %)
-     - trim_err 4.22 % at ff_hot_reshigh sample 12, over the 4 % design aim; the model's error budget (model bench, budget_*_pct) leaves comp_sum and the sense mirrors out so far (signoff/pending, model)
+     - trim_err 4.22 % at ff_hot_reshigh sample 12, over the 4 % design aim; the model's error budget (model bench, budget_*_pct) carries comp_sum and the sense mirrors
    * - R8
      - large steps into a one-pair region slew slowly; settling moves with common mode
      - medium

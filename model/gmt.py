@@ -48,15 +48,16 @@ def converter_conductance(gmf1, gmf2, rref):
     return 1.0 / (1.0 / gmf2 - 1.0 / gmf1 + rref)
 
 
-def balance(dv, gmf1, gmf2, rref, offset_ratio=0.0):
+def balance(dv, gmf1, gmf2, rref, offset_ratio=0.0, offset_current=0.0):
     """(V_AB, chord current) of the converter at the loop's balance.
 
     T2 with Rref on each side: V_CD = dV gmf2 Rref/(1 + gmf2 Rref), and it carries V_CD/Rref.
-    The summing stage forces T1 to carry the same current, which leaves gmf1 (dV - V_AB) of drive
-    across T1; the comparator's offset is offset_ratio V_AB (its pairs' drain-voltage difference).
+    The summing stage forces T1 to carry the same current plus its own output offset, offset_current,
+    which leaves gmf1 (dV - V_AB) of drive across T1; the comparator's offset is offset_ratio V_AB
+    (its pairs' drain-voltage difference).
     """
     v_cd = dv * gmf2 * rref / (1.0 + gmf2 * rref)
-    current = v_cd / rref
+    current = v_cd / rref + offset_current
     v_ab = (dv - current / gmf1) / (1.0 - offset_ratio)
     return v_ab, current
 
@@ -134,14 +135,15 @@ def loop_gmt(point, comparator, replicas_n, replicas_p, ut):
     point: Tables against the tails' control current at this common mode: tail_n, tail_p (2In, 2Ip),
     conv_n, conv_p (converter tails through the sense ratios), bias_t1 (current of MP26 and of MP27),
     slope_n, slope_p (the pairs' slope factors). comparator: dv, gmf2, gm_t1_over_t2 (small-signal gm
-    of MP26/27 over MP28/29 at equal current), bias_t2, rref, offset_ratio.
+    of MP26/27 over MP28/29 at equal current), bias_t2, rref, offset_ratio and optionally the summing
+    stage's offset_current.
     Returns (gmT, gm_n, gm_p, control, V_AB).
     """
     def drive(control):
         gmf1 = (comparator["gmf2"] * comparator["gm_t1_over_t2"]
                 * point["bias_t1"](control) / comparator["bias_t2"])
         v_ab, current = balance(comparator["dv"], gmf1, comparator["gmf2"], comparator["rref"],
-                                comparator["offset_ratio"])
+                                comparator["offset_ratio"], comparator.get("offset_current", 0.0))
         return v_ab, current
 
     def excess(log_control):
@@ -166,6 +168,19 @@ def loop_gmt(point, comparator, replicas_n, replicas_p, ut):
     gm_n = pair_gm(point["tail_n"](control), point["slope_n"](control, logarithmic=False), ut)
     gm_p = pair_gm(point["tail_p"](control), point["slope_p"](control, logarithmic=False), ut)
     return gm_n + gm_p, gm_n, gm_p, control, v_ab
+
+
+def scaled(table, factor):
+    """A copy of a Table with every value times factor."""
+    return Table(np.exp(table.log_controls), table.values * factor)
+
+
+def log_slope(gmt_of, step):
+    """d ln gmT/d u by a central difference of step, gmt_of(u) being gmT with u added at u = 0."""
+    high, low = gmt_of(step), gmt_of(-step)
+    if not (high > 0 and low > 0):
+        raise ValueError(f"no gmT at a step of {step:.3g} either way")
+    return float(np.log(high / low) / (2.0 * step))
 
 
 def input_noise(gmt, groups, temp_c, source_ohms=0.0):

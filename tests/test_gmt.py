@@ -102,3 +102,22 @@ def test_replicas_follow_a_rising_slope_factor():
     assert replicas.covers([0.5e-6, 3e-6, 4e-6])
     assert not replicas.covers([1e-6, 8e-6])
     assert not replicas.covers([0.2e-6, 1e-6])
+
+
+def test_balance_carries_the_summing_stage_offset():
+    # as above with 0.1 uA more through T1: I = 2.1 uA, V_AB = 60 m - 2.1 u/200 u = 49.5 mV
+    print("an output offset current of the summing stage adds to T1's current and lowers V_AB")
+    v_ab, current = gmt.balance(60e-3, 200e-6, 100e-6, 20e3, offset_current=0.1e-6)
+    assert current == pytest.approx(2.1e-6)
+    assert v_ab == pytest.approx(49.5e-3)
+
+
+def test_scaled_table_and_log_slope():
+    print("a table scaled by a factor, and d ln gmT/du of known powers")
+    controls = np.array([1e-6, 2e-6, 4e-6])
+    table = gmt.scaled(gmt.Table(controls, 3.0 * controls), 1.5)
+    assert table(3e-6) == pytest.approx(4.5 * 3e-6)
+    assert gmt.log_slope(lambda u: 100.0 * (1.0 + u) ** 0.5, 1e-3) == pytest.approx(0.5, rel=1e-5)
+    assert gmt.log_slope(lambda u: 100.0 / (1.0 + u), 1e-3) == pytest.approx(-1.0, rel=1e-5)
+    with pytest.raises(ValueError):
+        gmt.log_slope(lambda u: 100.0 * u, 1e-3)
