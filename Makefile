@@ -5,7 +5,7 @@ CONFIG := signoff/bulrail.toml
 BUILD := build
 TOOLS := ngspice iverilog vvp signoff $(PYTHON)
 
-.PHONY: all tools rtl generated layout extracted decoder flow pytest signoff sim gm-methods crossings sensitivity datasheet test clean
+.PHONY: all tools rtl generated layout extracted decoder flow pytest signoff sim gm-methods crossings sensitivity test-target datasheet test clean
 
 all: rtl
 
@@ -86,6 +86,11 @@ gm-methods: tools extracted
 sensitivity: rtl extracted
 	signoff sim benches/sensitivity.toml sensitivity --corner tt --out $(BUILD)/sensitivity
 	@cat $(BUILD)/sensitivity/spec/sensitivity/*/command.log 2>/dev/null | grep -v '^running' || true
+
+# the tester's target for the production trim: the test-mode reading over gmT at the drains,
+# nominal parts at the five corners, into benches/test_target.toml (committed)
+test-target: rtl extracted
+	$(PYTHON) benches/test_target.py --run $(BUILD)/test_target
 
 # doc/datasheet.md and its plots from a finished sign-off run, named in the datasheet
 RUN ?= $(BUILD)/signoff/bulrail

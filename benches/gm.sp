@@ -1,7 +1,8 @@
-* gm: gmT = gm_n + gm_p over common mode at range code rng, each pair read at its own drains, and the output transconductance behind the fold
+* gm: gmT = gm_n + gm_p over common mode at range code rng, each pair read at its own drains, and the output transconductance behind the fold, or at OUT in test mode
 .include $ROOT/benches/dut.sp
 .param rng=1 trim=8 cmstep=0.04 margin=0.05 delta=0.1m
-.param points={floor((vdd - 2*margin)/cmstep + 0.5) + 1}
+.param span={vdd - 2*margin} grid={cmstep}
+.param points={floor(span/grid + 0.5) + 1}
 .param second=1 sweep={(points - 1)*second}
 
 * common mode swept up with Vid = +2 delta and back down with -2 delta, a grid point a second
@@ -21,8 +22,12 @@ RINN INNS INN 1k
 * servo current into the fold's output holds OUT, and so the folding nodes, at their quiescent point
 * a servo through INN would let OUT follow the input, and the pairs' gds would read as gm
 * its current per volt of Vid is the transconductance that reaches the output branch
-GSERVO 0 SERVO OUT MID 1m
+GSERVO 0 SERVO OUT MID {1m*(1 - test)}
 VSERVO SERVO XDUT.GP 0
+
+* in test mode (test=1) the servo is off and OUT is held at VDD/2 through 1 Ohm, as a tester would
+RTESTER OUT TESTER {1/(test + 1e-12)}
+VTESTER TESTER MID 0
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8 gmin=1e-15
 * start with gmin stepping, in steps of 2: the direct solve from zero never converges on this circuit
@@ -38,7 +43,7 @@ set wr_vecnames
 
 * sweep, with a solution on every grid point
 tran $&second $&stop 0 $&second
-linearize v(common) v(inp) v(inn) i(v.xdut.vpn1) i(v.xdut.vpn2) i(v.xdut.vpp1) i(v.xdut.vpp2) i(vservo)
+linearize v(common) v(inp) v(inn) i(v.xdut.vpn1) i(v.xdut.vpn2) i(v.xdut.vpp1) i(v.xdut.vpp2) i(vservo) i(vtester)
 
 * pair each point going up with the same point coming down; gmx checks that their common modes agree
 let cm = vector(points)
@@ -55,7 +60,7 @@ while index < points
   let vid[index] = v(inp)[index] - v(inn)[index] - v(inp)[down] + v(inn)[down]
   let in[index] = i(v.xdut.vpn1)[index] - i(v.xdut.vpn2)[index] - i(v.xdut.vpn1)[down] + i(v.xdut.vpn2)[down]
   let ip[index] = i(v.xdut.vpp1)[index] - i(v.xdut.vpp2)[index] - i(v.xdut.vpp1)[down] + i(v.xdut.vpp2)[down]
-  let iout[index] = i(vservo)[index] - i(vservo)[down]
+  let iout[index] = i(vservo)[index] - i(vservo)[down] - i(vtester)[index] + i(vtester)[down]
   let index = index + 1
 end
 

@@ -37,10 +37,10 @@ VB B 0 {va}
 XSUM O1 O2 VDD VDD VBN VBP BSUM REN0 REN1 VDD 0 comp_sum
 ICTL VDD VBN {ictl1}
 
-* signal path and bias
-XFOLD DN1 DN2 DP1 DP2 GP GN BFOLD VDD 0 fold
+* signal path and bias, test mode off (TESTH low, TESTB high)
+XFOLD DN1 DN2 DP1 DP2 GP GN BFOLD 0 VDD VDD 0 fold
 XCLASSAB GP GN BAB VDD 0 classab
-XOUTPUT GP GN OUT VDD 0 output
+XOUTPUT GP GN OUT 0 VDD VDD 0 output
 XBIAS IBIAS BFOLDB BAB VDD 0 bias
 VFOLD BFOLDB BFOLD 0
 XIB BSUM BDYN BCOMP VDD 0 ib_ptat

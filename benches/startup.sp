@@ -22,7 +22,7 @@ IBIASREF BIASREF IBIASREF 10u
 VINREF SOURCEREF 0 {cm}
 RINPREF SOURCEREF INPREF 1k
 VFBREF OUTREF INNREF 0
-XREF SUPPLYREF 0 INPREF INNREF OUTREF IBIASREF SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
+XREF SUPPLYREF 0 INPREF INNREF OUTREF IBIASREF 0 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31
 + SEL32 SEL33 SEL34 SEL35 SEL36 SEL37 SEL38 SEL39 SEL40 SEL41 SEL42 SEL43 SEL44 SEL45 SEL46 SEL47 REN0 REN1 amp
 VMIDREF MIDREF 0 {vdd/2}

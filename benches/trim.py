@@ -2,6 +2,8 @@
 
 import os
 import sys
+import tomllib
+from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -22,6 +24,17 @@ TRIM_VDD = 1.8
 MEAN_STEP = 0.17
 FLAT_STEP = 0.08
 
+# the tester's reading at OUT over gmT at the drains, characterised by make test-target
+TARGET_FILE = Path(__file__).resolve().parent / "test_target.toml"
+
+
+def reading_ratio(path=TARGET_FILE):
+    """The characterised ratio of the test-mode reading to gmT at the drains."""
+    ratio = tomllib.loads(Path(path).read_text())["reading_ratio"]
+    if not 0.9 < ratio <= 1.0:
+        raise ValueError(f"{path}: reading_ratio {ratio} is not a fold's loss")
+    return ratio
+
 
 def choose_code(measured_us, nominal_us=NOMINAL_US[TRIM_RANGE]):
     """The trim code that brings gmT measured at code 8 closest to its nominal."""
@@ -40,23 +53,43 @@ def sweep(head, rng, trim, label, vdd, step):
     return gmx.mean_gmt(cm, gmt, low, high) * 1e6, gmx.deviation_pct(cm, gmt, low, high)
 
 
+def test_reading_us(head, label="trim_reading"):
+    """Mean transconductance read at OUT in test mode, OUT held at VDD/2: dIout/dVid in uA/V."""
+    params = {"rng": TRIM_RANGE, "trim": TRIM_CENTRE, "cmstep": MEAN_STEP, "test": 1}
+    _, folder = spicerun.run("gm.sp", params, head, label)
+    table = gmx.read_table(folder / "gm.dat")
+    (folder / "gm.dat").rename(folder / f"{label}.dat")
+    cm = gmx.transconductances(table)[0]
+    return gmx.mean_gmt(cm, gmx.output_gm(table), 0.05, TRIM_VDD - 0.05) * 1e6
+
+
 def mean_gmt_us(head, rng, trim, label, vdd):
     """Mean gmT over common mode from one coarse gm sweep, in uA/V."""
     return sweep(head, rng, trim, label, vdd, MEAN_STEP)[0]
 
 
 def trim(head):
-    """Measure at 150 uA/V and code 8, at 27 C and 1.8 V, and pick the code."""
-    measured = mean_gmt_us(head, TRIM_RANGE, TRIM_CENTRE, "trim_measure", TRIM_VDD)
-    return measured, choose_code(measured)
+    """Read gmT at OUT in test mode at 150 uA/V and code 8, 27 C and 1.8 V, and pick the code.
+
+    The tester aims at the nominal times the characterised reading ratio, since the reading
+    carries the fold's loss.
+    """
+    reading = test_reading_us(head)
+    return reading, choose_code(reading, NOMINAL_US[TRIM_RANGE] * reading_ratio())
 
 
 def main():
     # trim at the production point
     head = spicerun.header(temp=TRIM_TEMP, vdd=TRIM_VDD)
-    measured, code = trim(head)
-    print(f"untrimmed_pct = {(measured / NOMINAL_US[TRIM_RANGE] - 1) * 100:.4f}")
+    reading, code = trim(head)
+    print(f"reading_us = {reading:.4f}")
     print(f"trim_code = {code}")
+
+    # the reading against gmT at the drains in normal operation, the same code
+    drains = mean_gmt_us(head, TRIM_RANGE, TRIM_CENTRE, "trim_drains", TRIM_VDD)
+    print(f"untrimmed_pct = {(drains / NOMINAL_US[TRIM_RANGE] - 1) * 100:.4f}")
+    print(f"reading_err_pct = {(reading / drains - 1) * 100:.4f}")
+    print(f"reading_spread_pct = {abs(reading / drains / reading_ratio() - 1) * 100:.4f}")
 
     # check every range code with that one trim, mean and flatness
     errors = []
@@ -74,5 +107,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError) as error:
+    except (RuntimeError, ValueError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"trim: {error}")

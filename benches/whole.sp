@@ -10,7 +10,8 @@ VTRIM3 TRIM3 0 {vdd*floor(trim/8)}
 VTRIM2 TRIM2 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
 VTRIM1 TRIM1 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
 VTRIM0 TRIM0 0 {vdd*(trim - 2*floor(trim/2))}
-XDUT VDD 0 INP INN OUT IBIAS RNG1 RNG0 TRIM3 TRIM2 TRIM1 TRIM0 bulrail
+VTEST TEST 0 0
+XDUT VDD 0 INP INN OUT IBIAS TEST RNG1 RNG0 TRIM3 TRIM2 TRIM1 TRIM0 bulrail
 
 * load 10 pF parallel 50 kOhm to VDD/2; each deck feeds IBIAS
 RLOAD OUT MID 50k

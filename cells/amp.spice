@@ -1,5 +1,5 @@
 * bulrail amplifier
-.subckt amp VDD VSS INP INN OUT IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31 SEL32 SEL33 SEL34 SEL35 SEL36 SEL37 SEL38 SEL39 SEL40 SEL41 SEL42 SEL43 SEL44 SEL45 SEL46 SEL47 REN0 REN1
+.subckt amp VDD VSS INP INN OUT IBIAS TEST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31 SEL32 SEL33 SEL34 SEL35 SEL36 SEL37 SEL38 SEL39 SEL40 SEL41 SEL42 SEL43 SEL44 SEL45 SEL46 SEL47 REN0 REN1
 
 * input pairs and tails
 XPAIRS INP INN PDN1 PDN2 PDP1 PDP2 SN SP SNS DNS SPS DPS A B SNR SPR VDD VSS pairs
@@ -12,9 +12,9 @@ VPP1 PDP1 DP1 0
 VPP2 PDP2 DP2 0
 
 * signal path
-XFOLD DN1 DN2 DP1 DP2 GP GN BFOLD VDD VSS fold
+XFOLD DN1 DN2 DP1 DP2 GP GN BFOLD TESTH TESTB VDD VSS fold
 XCLASSAB GP GN BAB VDD VSS classab
-XOUTPUT GP GN OUT VDD VSS output
+XOUTPUT GP GN OUT TESTH TESTB VDD VSS output
 
 * gm-control loop
 XSENSE DNS DPS SNR SPR DYN VDD VSS gm_sense
@@ -26,6 +26,9 @@ XRREF C D VSS r1_string1_tap0 r1_string1_tap1 r1_string1_tap2 r1_string1_tap3 r1
 XRTAPS VDD VSS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31 SEL32 SEL33 SEL34 SEL35 SEL36 SEL37 SEL38 SEL39 SEL40 SEL41 SEL42 SEL43 SEL44 SEL45 SEL46 SEL47 r1_string1_tap0 r1_string1_tap1 r1_string1_tap2 r1_string1_tap3 r1_string1_tap4 r1_string1_tap5 r1_string1_tap6 r1_string1_tap7 r1_string1_tap8 r1_string1_tap9 r1_string1_tap10 r1_string1_tap11 r1_string1_tap12 r1_string1_tap13 r1_string1_tap14 r1_string1_tap15 r1_string2_tap0 r1_string2_tap1 r1_string2_tap2 r1_string2_tap3 r1_string2_tap4 r1_string2_tap5 r1_string2_tap6 r1_string2_tap7 r1_string2_tap8 r1_string2_tap9 r1_string2_tap10 r1_string2_tap11 r1_string2_tap12 r1_string2_tap13 r1_string2_tap14 r1_string2_tap15 r1_string3_tap0 r1_string3_tap1 r1_string3_tap2 r1_string3_tap3 r1_string3_tap4 r1_string3_tap5 r1_string3_tap6 r1_string3_tap7 r1_string3_tap8 r1_string3_tap9 r1_string3_tap10 r1_string3_tap11 r1_string3_tap12 r1_string3_tap13 r1_string3_tap14 r1_string3_tap15 r1_string4_tap0 r1_string4_tap1 r1_string4_tap2 r1_string4_tap3 r1_string4_tap4 r1_string4_tap5 r1_string4_tap6 r1_string4_tap7 r1_string4_tap8 r1_string4_tap9 r1_string4_tap10 r1_string4_tap11 r1_string4_tap12 r1_string4_tap13 r1_string4_tap14 r1_string4_tap15 r2_string1_tap0 r2_string1_tap1 r2_string1_tap2 r2_string1_tap3 r2_string1_tap4 r2_string1_tap5 r2_string1_tap6 r2_string1_tap7 r2_string1_tap8 r2_string1_tap9 r2_string1_tap10 r2_string1_tap11 r2_string1_tap12 r2_string1_tap13 r2_string1_tap14 r2_string1_tap15 r2_string2_tap0 r2_string2_tap1 r2_string2_tap2 r2_string2_tap3 r2_string2_tap4 r2_string2_tap5 r2_string2_tap6 r2_string2_tap7 r2_string2_tap8 r2_string2_tap9 r2_string2_tap10 r2_string2_tap11 r2_string2_tap12 r2_string2_tap13 r2_string2_tap14 r2_string2_tap15 r2_string3_tap0 r2_string3_tap1 r2_string3_tap2 r2_string3_tap3 r2_string3_tap4 r2_string3_tap5 r2_string3_tap6 r2_string3_tap7 r2_string3_tap8 r2_string3_tap9 r2_string3_tap10 r2_string3_tap11 r2_string3_tap12 r2_string3_tap13 r2_string3_tap14 r2_string3_tap15 r2_string4_tap0 r2_string4_tap1 r2_string4_tap2 r2_string4_tap3 r2_string4_tap4 r2_string4_tap5 r2_string4_tap6 r2_string4_tap7 r2_string4_tap8 r2_string4_tap9 r2_string4_tap10 r2_string4_tap11 r2_string4_tap12 r2_string4_tap13 r2_string4_tap14 r2_string4_tap15 rref_taps
 * loop probe at the dominant node, where the bench injects
 VLOOP P PC 0
+
+* test mode
+XTEST TEST TESTH TESTB VDD VSS testmode
 
 * bias
 XBIAS IBIAS BFOLD BAB VDD VSS bias

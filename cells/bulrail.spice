@@ -1,5 +1,5 @@
 * bulrail op-amp with its code decoder
-.subckt bulrail VDD VSS INP INN OUT IBIAS RNG1 RNG0 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt bulrail VDD VSS INP INN OUT IBIAS TEST RNG1 RNG0 TRIM3 TRIM2 TRIM1 TRIM0
 
 * codes: threshold at VDD/2, following the supply
 ahalf %vd(VDD VSS) %vd(half_supply VSS) half
@@ -86,7 +86,7 @@ ascale_sel45 [%v(unit_sel45) %vd(VDD VSS)] %vd(SEL45 VSS) supply_scale
 ascale_sel46 [%v(unit_sel46) %vd(VDD VSS)] %vd(SEL46 VSS) supply_scale
 ascale_sel47 [%v(unit_sel47) %vd(VDD VSS)] %vd(SEL47 VSS) supply_scale
 
-xamp VDD VSS INP INN OUT IBIAS
+xamp VDD VSS INP INN OUT IBIAS TEST
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31
 + SEL32 SEL33 SEL34 SEL35 SEL36 SEL37 SEL38 SEL39 SEL40 SEL41 SEL42 SEL43 SEL44 SEL45 SEL46 SEL47

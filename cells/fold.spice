@@ -1,5 +1,5 @@
 * bulrail fold
-.subckt fold DN1 DN2 DP1 DP2 GP GN BFOLD VDD VSS
+.subckt fold DN1 DN2 DP1 DP2 GP GN BFOLD TESTH TESTB VDD VSS
 
 * Folded-cascode summing stage. Branch 2 (DN1, DP1) is the output branch: PMOS cascode drain GP,
 * NMOS cascode drain GN, class-AB control between them (cell classab). Branch 1 (DN2, DP2) carries
@@ -45,17 +45,34 @@ XMPBIAS2 FLOATN BFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 
 * no longer rises with the resistor corner and it follows the mirror's Vdsat over temperature
 * (DP about 92 mV at ff_hot, 35 mV above the mirror's Vdsat; the P pair keeps 57 mV at 0.05 V)
 XMNCASBIAS CASN CASN CASNLOW VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=5 as=5 pd=21 ps=21
-XMNCASLOW CASNLOW CASN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+* test mode: the low devices' sources switch from the normal W to a quarter of it (W/L 2 against 19
+* for the PMOS), which lifts DP to 0.18 V and VDD-DN to 0.23 V at tt, 27 C; more squeezes the P pair at 0.05 V
+* on the ff process and spreads the reading over corners. The switches sit in the sources, where
+* 47 Ohm in series with 23 kOhm of triode moves DP by 0.1 mV; switched gates slowed every
+* operating point by half again.
+XMNCASLOW CASNLOW CASN SWN0 VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMNCASLOWS SWN0 TESTB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMNCASLOWT CASNLOW CASN SWT0 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 nf=1 ad=0.17 as=0.17 pd=1.8 ps=1.8
+XMNCASLOWTS SWT0 TESTH VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * sinks for the PMOS stacks, copies of the NMOS cascode bias
 XMNSINK1 CASP CASN SINK1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=5 as=5 pd=21 ps=21
-XMNSINKLOW1 SINK1 CASN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMNSINKLOW1 SINK1 CASN SWN1 VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMNSINKLOW1S SWN1 TESTB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMNSINKLOW1T SINK1 CASN SWT1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 nf=1 ad=0.17 as=0.17 pd=1.8 ps=1.8
+XMNSINKLOW1TS SWT1 TESTH VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMNSINK2 FLOATP CASN SINK2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=5 as=5 pd=21 ps=21
-XMNSINKLOW2 SINK2 CASN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMNSINKLOW2 SINK2 CASN SWN2 VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMNSINKLOW2S SWN2 TESTB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMNSINKLOW2T SINK2 CASN SWT2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 nf=1 ad=0.17 as=0.17 pd=1.8 ps=1.8
+XMNSINKLOW2TS SWT2 TESTH VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * PMOS cascode bias: self-cascode as for the NMOS cascodes; VDD-DN splits the 0.27 V that MPOUT's
 * Vsg leaves at ff_hot, 0.05 V between the sources and the cascodes, about 52 mV over Vdsat each
-XMPCASHIGH CASPHIGH CASP VDD VDD sky130_fd_pr__pfet_01v8 w=19 l=1 nf=2 ad=2.76 as=5.5 pd=19.6 ps=32
+XMPCASHIGH CASPHIGH CASP SWP0 VDD sky130_fd_pr__pfet_01v8 w=19 l=1 nf=2 ad=2.76 as=5.5 pd=19.6 ps=32
+XMPCASHIGHS SWP0 TESTH VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMPCASHIGHT CASPHIGH CASP SWPT VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMPCASHIGHTS SWPT TESTB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMPCASBIAS CASP CASP CASPHIGH VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=3 ad=11.6 as=15.8 pd=81.2 ps=81.6
 
 * floating source NMOS stack: mirror replica (density of the mirror) under a quarter of MNFLOAT

@@ -1,13 +1,13 @@
 * bulrail output stage
-.subckt output GP GN OUT VDD VSS
+.subckt output GP GN OUT TESTH TESTB VDD VSS
 
 * output PMOS: lvt, since a regular pfet (Vt near 1 V) leaves no room for the class-AB at 1.62 V
 * W/L 576, Vdsat 95 mV at tt (110 mV ff_hot) at Iq + 16 uA; L = 1 and no more width keep Vsg up,
 * which sets the fold's PMOS headroom at ff_hot (Vsg 0.27 V there with OUT at 0.05 V)
-XMPOUT OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=576 l=1 nf=36 ad=83.5 as=94.9 pd=586 ps=620
+XMPOUT OUT GATEP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=576 l=1 nf=36 ad=83.5 as=94.9 pd=586 ps=620
 
 * output NMOS: lvt for the class-AB stack at ss_cold; W/L 192, Vdsat 66 mV at Iq + 16 uA
-XMNOUT OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=0.75 nf=18 ad=20.9 as=26.6 pd=149 ps=167
+XMNOUT OUT GATEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=0.75 nf=18 ad=20.9 as=26.6 pd=149 ps=167
 
 * Miller compensation, 3.2 pF to each gate (6.4 pF with gmT 150 uA/V: UGF 3.7 MHz ideal); 4 pF left
 * the follower at 1.77 MHz at ff_hot_reshigh; 3.2 pF gives 2.17 MHz there at VDD-0.1 V and keeps
@@ -18,5 +18,21 @@ XRZP OUT COMPP VSS sky130_fd_pr__res_high_po w=1 l=8
 XCMP COMPP GP sky130_fd_pr__cap_mim_m3_1 w=39.9 l=39.9
 XRZN OUT COMPN VSS sky130_fd_pr__res_high_po w=1 l=8
 XCMN COMPN GN sky130_fd_pr__cap_mim_m3_1 w=39.9 l=39.9
+
+* gate pass devices, open in test mode; GP sits 1 V or more above VSS and GN 0.8 V or more
+* below VDD, so one device each conducts; 200 Ohm into MPOUT's gate puts the pole near 250 MHz
+XMPPASS GATEP TESTH GP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=10.4 pd=63 ps=73
+XMNPASS GATEN TESTB GN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21
+
+* test mode: output devices held off, regular Vt for pA of leakage in normal operation
+XMPCUT GATEP TESTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNCUT GATEN TESTH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* test mode: the fold's output branch to OUT, where a tester holds VDD/2; GP and GN meet there,
+* so the class-AB pair carries nothing
+XMNREADP GP TESTH OUT VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMPREADP GP TESTB OUT VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMNREADN GN TESTH OUT VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMPREADN GN TESTB OUT VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 .ends output

@@ -13,8 +13,10 @@ import numpy as np
 # lifts both by 1 %, which leaves the two crossed corners equal room in the -20 % to +17.5 % range;
 # 84.0 kOhm since the P replicas' well at VDD, the P sense tail at 0.9/4 and the fold's self-cascode
 # levels together raised gmT about 4 %, 2 % more than 82.3 kOhm took back (trim_err 6.14 % at
-# ss_cold_reslow in the clean-clone run of c6c3b8c, whose sample codes predicted 4.2 % at 84.0)
-RS = 84.0e3
+# ss_cold_reslow in the clean-clone run of c6c3b8c, whose sample codes predicted 4.2 % at 84.0);
+# 85.8 kOhm once the test-mode devices redrew the samples and the longer sense diodes raised gmT
+# 2.5 %: the five corners' samples, each given its nearest code again, predicted 4.2 % at worst
+RS = 85.8e3
 
 # trim law: tap k at RS / (1 + STEP (k - 8))
 STEP = 0.025

@@ -21,6 +21,7 @@ LIMITS = ROOT / "signoff" / "bulrail.limits.toml"
 PROJECT = ROOT / "signoff" / "bulrail.toml"
 PENDING = ROOT / "signoff" / "pending"
 README = ROOT / "README.md"
+TARGET = ROOT / "benches" / "test_target.toml"
 PENDING_PREFIX = "bulrail:spec:"
 
 TYPICAL = "tt"
@@ -65,6 +66,7 @@ TITLES = {
     "noise": "input noise at 10 kHz",
     "review_r1_trimmed_flatness": "gmT flatness of every sample after its trim",
     "review_r2_fold_loss": "gmT lost in the fold",
+    "review_r11_reading_spread": "test-mode reading over gmT against the tester's ratio",
     "review_r5_trimmed_drift": "trimmed gmT drift, -20 C and 85 C",
     "review_f1_dynamic_bias": "dynamic bias current against Ib",
     "review_f6_replica_tails": "converter replica tails over Vdsat",
@@ -285,6 +287,17 @@ def read_pending(path):
             key, _, reason = line.strip().partition(" ")
             pending[key] = reason.strip()
     return pending
+
+
+def read_reading_ratio(path):
+    """The tester's characterised reading ratio."""
+    try:
+        ratio = tomllib.loads(Path(path).read_text())["reading_ratio"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise DataError(f"{path}: no reading_ratio ({error})") from None
+    if not isinstance(ratio, float) or not 0.9 < ratio <= 1.0:
+        raise DataError(f"{path}: reading_ratio {ratio!r} is not a fold's loss")
+    return ratio
 
 
 def read_pins(path):
@@ -606,14 +619,16 @@ def write_sheet(context):
     out += context["pins"]
     out += [
         "",
-        "You set RNG and TRIM once and leave them static. The trim code is chosen in production from one "
-        "measurement of gmT at 150 uA/V, 27 C and 1.8 V, and the same code holds for every range code.",
+        "You set RNG and TRIM once and leave them static, and tie TEST low. The trim code is chosen in "
+        "production from one reading of gmT at 150 uA/V, code 8, 27 C and 1.8 V, and the same code holds for "
+        "every range code. With TEST high the output devices are held off and the fold's output current "
+        "reaches OUT: the tester holds OUT at VDD/2, sweeps the common mode from 0.05 V to VDD-0.05 V with a "
+        "small differential step at each point, and takes the mean of dIout/dVid. Because the fold loses a "
+        f"little of gmT, the tester aims at 150 uA/V times {context['reading_ratio']:.4f}, the ratio of that "
+        "reading to gmT at the pairs' drains on nominal parts at the five corners (benches/test_target.toml, "
+        "made by `make test-target`), and picks the code nearest to it.",
         "",
     ]
-    if "trim_test_access" in context["pending"]:
-        out += ["Note that no pin gives a tester gmT yet, so the production trim waits for a test mode, which "
-                "stands on the pending list (signoff/pending) as trim_test_access. The trim bench reads the "
-                "pairs' drain currents inside the amplifier.", ""]
     out += [
         "## Operating conditions",
         "",
@@ -797,6 +812,7 @@ def build(run, name):
         "name": name,
         "verdict": report.get("verdict", "unknown"),
         "pins": read_pins(README),
+        "reading_ratio": read_reading_ratio(TARGET),
         "corner_specs": corner_specs,
         "summaries": summaries,
         "pending": read_pending(PENDING),

@@ -271,3 +271,15 @@ def test_a_run_without_tt_fails(tmp_path):
     run = bode_run(tmp_path, ("ff_hot_reshigh",))
     with pytest.raises(datasheet.DataError, match="no such file"):
         datasheet.build_bode(run, "test run")
+
+
+def test_reading_ratio_is_read_and_a_bad_file_fails(tmp_path):
+    path = tmp_path / "target.toml"
+    path.write_text("reading_ratio = 0.98259\n")
+    assert datasheet.read_reading_ratio(path) == 0.98259
+    for text in ("", "reading_ratio = 1.5\n", "reading_ratio = 'x'\n", "ratio = 0.98\n", "reading_ratio =\n"):
+        path.write_text(text)
+        with pytest.raises(datasheet.DataError):
+            datasheet.read_reading_ratio(path)
+    with pytest.raises(datasheet.DataError):
+        datasheet.read_reading_ratio(tmp_path / "missing.toml")

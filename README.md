@@ -21,6 +21,7 @@ gmT = 4/Rref divided by tanh(x)/x, x = V_AB/(2 n Ut), which the reference string
                                              comp_sum (dominant node P, clamp) --> VBN, VBP
  RNG, TRIM --> rtl/rref_decoder.sv (d_cosim in transient benches) --> SEL[47:0], REN[1:0] --> rref_taps
  IBIAS (10 uA in) --> bias --> fold, classab
+ TEST --> testmode --> fold (level switches), output (gate pass and cut devices, GP and GN to OUT)
  ib_ptat (n Ut ln 4 over a res_high_po) --> comp_sum, dyn_bias, comp_bias
 ```
 
@@ -34,6 +35,19 @@ gmT = 4/Rref divided by tanh(x)/x, x = V_AB/(2 n Ut), which the reference string
 | IBIAS | analog in | 10 uA sourced into the pin, which sits about 0.75 V above VSS |
 | RNG[1:0] | static | 00 = 100, 01 = 150, 10 = 200 uA/V; 11 decodes as 150 |
 | TRIM[3:0] | static | code k multiplies gmT by 1 + 0.025 (k - 8) |
+| TEST | static | low in use (a weak keeper holds an open pin low); high for the production trim: output devices off, the fold's output current to OUT |
+
+## Production trim
+
+A tester reaches gmT through the test mode. With TEST high the output devices are held off, GP and GN
+are joined to OUT, and the fold's level shifters move DP and VDD-DN up (to about 0.18 V and 0.23 V at tt,
+27 C) so that the fold loses less of the signal current. The tester holds OUT at VDD/2, sweeps the common
+mode from 0.05 V to VDD-0.05 V in 0.17 V steps at 150 uA/V and code 8, reads dIout/dVid at each point
+from a 0.4 mV differential step, and takes the mean. It then picks the code nearest to 150 uA/V times
+reading_ratio, the mean ratio of that reading to gmT at the pairs' drains on nominal parts at the five
+corners. benches/test_target.toml holds the ratio; `make test-target` regenerates it. benches/trim.py is
+the procedure, and the trim bench prints the reading's error against gmT at the drains of every
+mismatch sample (trim.reading_err_pct).
 
 ## Decoder codes
 
@@ -127,6 +141,7 @@ signoff/pending, which lists each row, part and fault not yet met or built, with
 | `make extracted` | extracts the drawn leaves with Magic (`signoff extract`) and merges each device's fingers into the views that the amplifier's benches simulate (build/extracted/*.merged.spice) |
 | `make sensitivity` | gmT's slope against 1 mV at each loop device's gate, times that device's sigma(Vt), at typical: the mismatch budget by device and block, run by hand |
 | `make flow` | takes rtl/rref_decoder.sv through the kit's stock OpenROAD flow (sky130hd, slow and fast corners), as the sign-off's flow bench does |
+| `make test-target` | the tester's reading ratio for the production trim: the gm bench in test mode and in normal operation at the five corners, 150 uA/V, 27 C, 1.8 V, into benches/test_target.toml (committed), run by hand after a change to the fold or the output stage |
 | `make gm-methods` | the gm bench's transient sweep against the small-signal method it replaced (benches/gm_ac.sp) at typical, every point of the three range codes, run by hand |
 | `make crossings` | the quickest benches at the supply, temperature and passive crossings beyond the locked corners, run by hand |
 | `make datasheet NAME="..."` | writes doc/datasheet.md and its plots from a finished sign-off run (RUN, default build/signoff/bulrail) and names that run in it; needs matplotlib; `python3 doc/datasheet.py --bode-only --run RUN --name ...` writes only doc/datasheet_bode.png, from a run of the follower bench alone |

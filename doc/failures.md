@@ -572,3 +572,86 @@ The clean-clone run of commit 25701ae took 14 min 0 s on 8 cores, and 45 min 39 
 run of 3a23e30's tree within 0.2 % each; the largest moves are trim_err 0.064 to 0.0638 % (ff_hot sample
 16), review_r2_fold_loss 8.3885 to 8.3905 % and gmt_flat 2.9233 to 2.9235 %, both at tt and 200 uA/V. The
 trim row took 28.8 core-minutes, offset 27.1, start-up 8.9 and the amplifier's rows about 90 in all (from the run folders' times).
+
+## The test pin's pull-down broke the operating point at ss, 27 C
+
+Seen on the first test-mode netlist: the gm bench's operating point failed at ss_cold and ss_cold_reslow
+process, 27 C and 1.8 V (gmin and source stepping both failed, "singular matrix" at the source of the
+pull-down), while the same netlist without the test cell solved.
+Cause: TEST's pull-down was an nfet 0.42/20 with its gate at VDD and both drain and source at 0 V, which
+left the solver a singular node on that corner's path.
+Fix: a weak keeper in its place, an nfet 0.42/4 from TEST to VSS with its gate on TESTB. It holds an open
+pin low, lets go once a tester drives TEST high, and draws nothing in either state; every corner solves.
+
+## Raising the fold's levels further spread the test-mode reading
+
+Seen while sizing the test mode: with the low devices of the self-cascodes at a quarter of their normal
+width the reading at OUT read 0.983 of gmT at the drains; narrower devices lifted DP to 0.25 V and the
+reading to 0.987 at tt, but the ratio over the five corners' nominal parts then spread from 0.979 to 0.983
+(gm bench in test mode, 27 C, 1.8 V, 0.17 V steps). The N low device at W/L 0.28, 0.35, 0.6, 0.8 and 1.2
+gave a largest deviation from the corners' mean of 0.25, 0.15, 0.094, 0.088 and 0.11 %; the P low device at
+W/L 0.14 squeezed the N pair at VDD-0.05 V (gm_n reversed at ff_hot_reshigh), and at 0.28, 1, 2 and 4.75
+gave 1.69, 0.107, 0.094 and 0.080 % with the reading at 0.931, 0.984, 0.983 and 0.979.
+Cause: at 0.05 V on the ff process the P pair's source sits about 0.4 V up, so DP near 0.25 V leaves it
+0.15 V and its gm falls there (0.941 of its normal-mode value at ff_hot), more on the ff corners.
+Fix: N low device at W/L 0.6, P low device at W/L 2 (DP 0.18 V and VDD-DN 0.23 V at tt); the tester's
+ratio is the mean over the five corners' nominal parts (benches/test_target.toml).
+
+## The test-mode reading carries the fold mirror's mismatch
+
+Seen in signoff sim of the trim bench at the five corners (20 samples each, tree of this change): the reading
+at OUT over gmT at the drains spreads from the tester's ratio by up to 0.72 % (ff_hot sample 16), 15 of 100
+samples over the review's 0.3 %, while the five nominal parts sit within 0.094 % of it.
+Cause: half of each pair's signal reaches OUT through the fold's NMOS mirror (XMNMIRROR1/2, weak inversion,
+600 um2 each), so the mirror's gain error enters the reading: 1 mV on XMNMIRROR1's gate moved the reading
+at tt by 1.1 % and gmT at the drains by 0.004 %. With sigma(Vt) near 0.14 mV a device, that is about
+0.22 % sigma, as the samples show. In normal operation the same error is only a gain error inside the loop.
+Attempts: the fold levels above (systematic part only); the mirror at four times the area (2400 um2 each),
+which met 0.29 % at tt but took the follower's phase margin at tt from 68.3 to 55.5 deg and the UGF at
+VDD-0.1 V from 2.60 to 2.30 MHz through the MIRRORGATE pole.
+Not fixed here: the mirror needs less gm against its current (degeneration or a higher overdrive), which
+needs the P-side folding node higher, the headroom that the P pair's well at VDD is to give. The row stays
+on signoff/pending.
+
+## trim_err and the trimmed flatness missed after the test-mode devices redrew the samples
+
+Seen in signoff sim of the trim bench with the test mode in: trim_err 5.73 % at ff_hot_reshigh sample 17,
+whose gmT at code 8 read -18.6 %, beyond the +17.5 % of code 15; with the test mode's final switches (in
+the low devices' sources) and Rs 83.0 kOhm, trim_err 4.80 % at ff_hot_reshigh sample 13 and
+review_r1_trimmed_flatness 8.28 % at ss_cold sample 15 (limit 8). New devices change the order of the
+mismatch draws, so each netlist change gives every corner 20 new parts: the untrimmed sigma read 2.7 to 3.6 %
+a corner in these draws against 2.1 to 2.8 % in the clean-clone run of 25701ae.
+Cause: the two crossed corners span the 16 codes with little more than 2 sigma of mismatch to spare at each
+end, and the trimmed flatness of a sample rests on the N and P sides' separate mismatch. `make sensitivity`
+at tt gives 3.54 % sigma, comp_sum 2.16 % (sinks and mirror load about 1.1 % each), comp_bias 1.49 %,
+dyn_bias 1.37 %, the comparator 1.19 %, gm_sense 1.06 % (the sense diodes XMP12/13 and XMN12/13 0.36 to
+0.50 % each) and the pairs 0.95 %.
+Attempts, each on the same draws (sizes change the spread of a draw, not its order): the sense diodes at
+twice the width (same L) read 8.57 % flatness and trim_err 5.83 %; at four times the area (W and L doubled)
+6.31 % flatness at ss_cold and trim_err 2.43 % at ss_cold and ff_hot_reshigh, but gmT rose 2.5 % (the
+longer diodes move the sense ratio) and the gm-control loop's margin fell to 40.1 deg at ff_hot, VDD/2.
+Fix: the sense diodes at L = 6 and four times the area, Cgm 12.8 pF (80 um square; 57.6 deg at ff_hot,
+where 8.5 pF gave 40.1 and 95 um square 67.5), and Rs 85.8 kOhm to centre the codes again: the five
+corners' samples, each moved by the new gain and given its nearest code again, predicted 4.2 % at worst
+(Rs 83.0 x 1.03). Rs alone was tried first: 83.0 kOhm met trim_err at 4.61 % on the first draw but left the
+flatness untouched.
+Cost: the longer diodes change the sense ratio's process and temperature dependence, so gmt_flat on the
+nominal parts rose from 4.85 to 7.17 % at ff_hot_reshigh, 100 uA/V (gmT 7.2 % low at 0.05 V, where the P
+pair works alone) and from 3.87 to 6.07 % at ff_hot; ss_cold and the crossed cold corner improved (5.56 to
+5.37 %, 5.76 to 5.47 %). The P-side diodes alone at W/L 107 (320/3) gave 9.14 %, at W/L 20 (120/6 and 160/8)
+6.91 and 6.90 %; they stay at 160/6. Levelling the N and P sense ratios' temperature dependence again is
+left open, with the flatness met.
+
+## Switched gates in the fold's bias slowed every operating point
+
+Seen with the first test-mode fold, whose self-cascodes' low devices had their gates switched between
+CASN (or CASP) and the rail by transmission gates: the offset bench at tt (two samples, seven common modes)
+took 70.7 s against 49.7 s, the model bench's loop deck 46 s against 21 s, and one trial netlist's gmin
+stepping did not finish at tt, 0.05 V, sample 2. Operating points of the gm bench's hold took 1225, 1001
+and 1064 iterations at 0.05, 0.9 and 1.75 V against 767, 531 and 668; the output stage's new switches and
+the test cell made no difference, NMOS-only gate switches 1107, 673 and 1113.
+Cause: gate nodes reached only through switches hang weakly on the bias nets during gmin stepping.
+Fix: the switches sit in the low devices' sources instead, each path with its own (10 um nfet, 20 um
+pfet): 775, 540 and 777 iterations, the offset bench 44.9 s. In normal operation 47 Ohm of switch in
+series with about 23 kOhm of triode moves DP by 0.1 mV; gmT at tt is unchanged to five digits and the
+fold loss at 200 uA/V reads 8.90 % against 9.05 % with switched gates.
