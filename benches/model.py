@@ -348,8 +348,9 @@ def model_drift(model_mean, vdd, temp):
     return {which: (means[which] / means[TRIM_TEMP] - 1) * 100 for which in TEMPERATURES}
 
 
-def error_terms(head, netlist, solved, model_mean, v_ab, vdd, temp):
-    """The error budget's terms at this corner, the sense and summing-stage terms at mid-rail, and the drift."""
+def error_terms(head, netlist, solved, model_mean, v_ab, vdd, temp, full):
+    """The error budget's terms at this corner, the sense and summing-stage terms at mid-rail, and the drift;
+    the after-trim terms (residue, drift) only where full is set."""
     comparator, points, replicas, predicted = solved
     ut = gmt.thermal_voltage(temp)
     trim_head = spicerun.header(temp=TRIM_TEMP, vdd=TRIM_VDD)
@@ -399,7 +400,11 @@ def error_terms(head, netlist, solved, model_mean, v_ab, vdd, temp):
     for name in middle:
         sigma[name] = max(terms[name] for _, terms in over_cm)
 
-    # after the trim at range 150: the other ranges, then the model itself at the temperature ends
+    # after the trim at range 150, at the typical corner only (the drift bench covers every corner): the
+    # other ranges, then the model itself at the temperature ends
+    if not full:
+        return budget.error_budget(untrimmed, rref_pct, max(abs(value) for value in spread), sigma,
+                                   float("nan"), float("nan"), TRIM_STEP_PCT), middle, {}
     ranges = {rng: balance_conductance(comparator_figures(trim_head, rng, f"budget_range{rng}")) / nominal
               for rng, nominal in NOMINAL_US.items()}
     residue = max(abs(ranges[rng] / ranges[RANGE] - 1) * 100 for rng in ranges if rng != RANGE)
@@ -527,14 +532,17 @@ def main():
     print(f"noise model against .noise: {100 * (predicted_noise * 1e9 / simulated_noise - 1):+.1f} %")
 
     # error budget; the sense and summing-stage terms at mid-rail, where make sensitivity reads them
-    terms, middle, drift = error_terms(head, netlist, solved, model_mean, row[5], vdd, temp)
+    terms, middle, drift = error_terms(head, netlist, solved, model_mean, row[5], vdd, temp,
+                                       os.environ.get("SIGNOFF_CORNER") == "tt")
     print(f"mismatch sigma at {vdd / 2:.3g} V common mode: "
           + ", ".join(f"{name} {value:.3f} %" for name, value in middle.items())
           + f", gm_sense {np.hypot(middle['sense_n'], middle['sense_p']):.3f} %")
-    print(f"model drift from {TRIM_TEMP:g} C at {TRIM_VDD:g} V: "
-          + ", ".join(f"{which:+g} C {value:+.3f} %" for which, value in drift.items()))
+    if drift:
+        print(f"model drift from {TRIM_TEMP:g} C at {TRIM_VDD:g} V: "
+              + ", ".join(f"{which:+g} C {value:+.3f} %" for which, value in drift.items()))
     for name, value in terms.items():
-        print(f"budget_{name}_pct = {value:.3f}")
+        if np.isfinite(value):
+            print(f"budget_{name}_pct = {value:.3f}")
 
     print(f"err_pct = {max(abs(error) for error in errors):.4f}")
 

@@ -53,6 +53,30 @@ def sweep(head, rng, trim, label, vdd, step):
     return gmx.mean_gmt(cm, gmt, low, high) * 1e6, gmx.deviation_pct(cm, gmt, low, high)
 
 
+def sweeps(head, runs, label):
+    """Several gm sweeps in one ngspice run, so the kit's models are read once: runs maps each table's
+    name to its parameters. Returns (cm, gmT, output transconductance) by name, in A/V."""
+    text = spicerun.deck("gm.sp", {}, head)
+    start, end = text.index(".control\n") + len(".control\n"), text.index(".endc")
+    setup, marker, sweep = text[start:end].partition("* sweep, with a solution on every grid point\n")
+    if not marker or "wrdata gm.dat" not in sweep:
+        raise ValueError("gm.sp: no sweep block to repeat")
+    blocks = []
+    for name, params in runs.items():
+        settings = "\n".join(f"alterparam {key}={value}" for key, value in params.items())
+        blocks.append(f"{settings}\nreset\n{marker}{sweep.replace('wrdata gm.dat', f'wrdata {name}.dat')}")
+    spicerun.run_text(text[:start] + setup + "".join(blocks) + text[end:], label)
+
+    # each table as the single sweep's
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    found = {}
+    for name in runs:
+        table = gmx.read_table(folder / f"{name}.dat")
+        cm, _, _, gmt = gmx.transconductances(table)
+        found[name] = (cm, gmt, gmx.output_gm(table))
+    return found
+
+
 def test_reading_us(head, label="trim_reading"):
     """Mean transconductance read at OUT in test mode, OUT held at VDD/2: dIout/dVid in uA/V."""
     params = {"rng": TRIM_RANGE, "trim": TRIM_CENTRE, "cmstep": MEAN_STEP, "test": 1}
@@ -79,14 +103,19 @@ def trim(head):
 
 
 def main():
-    # trim at the production point
+    # the tester's reading at OUT, and gmT at the drains in normal operation, both at code 8
     head = spicerun.header(temp=TRIM_TEMP, vdd=TRIM_VDD)
-    reading, code = trim(head)
+    low, high = 0.05, TRIM_VDD - 0.05
+    measured = sweeps(head, {"trim_reading": {"rng": TRIM_RANGE, "trim": TRIM_CENTRE, "cmstep": MEAN_STEP, "test": 1},
+                             "trim_drains": {"rng": TRIM_RANGE, "trim": TRIM_CENTRE, "cmstep": MEAN_STEP, "test": 0}},
+                      "trim_measure")
+    cm, _, output = measured["trim_reading"]
+    reading = gmx.mean_gmt(cm, output, low, high) * 1e6
+    code = choose_code(reading, NOMINAL_US[TRIM_RANGE] * reading_ratio())
     print(f"reading_us = {reading:.4f}")
     print(f"trim_code = {code}")
-
-    # the reading against gmT at the drains in normal operation, the same code
-    drains = mean_gmt_us(head, TRIM_RANGE, TRIM_CENTRE, "trim_drains", TRIM_VDD)
+    cm, gmt, _ = measured["trim_drains"]
+    drains = gmx.mean_gmt(cm, gmt, low, high) * 1e6
     print(f"untrimmed_pct = {(drains / NOMINAL_US[TRIM_RANGE] - 1) * 100:.4f}")
     print(f"reading_err_pct = {(reading / drains - 1) * 100:.4f}")
     print(f"reading_spread_pct = {abs(reading / drains / reading_ratio() - 1) * 100:.4f}")
@@ -94,8 +123,11 @@ def main():
     # check every range code with that one trim, mean and flatness
     errors = []
     flatness = []
+    ranges = sweeps(head, {f"range{rng}": {"rng": rng, "trim": code, "cmstep": FLAT_STEP, "test": 0}
+                           for rng in NOMINAL_US}, "trim_ranges")
     for rng, nominal in NOMINAL_US.items():
-        mean, deviation = sweep(head, rng, code, f"range{rng}", TRIM_VDD, FLAT_STEP)
+        cm, gmt, _ = ranges[f"range{rng}"]
+        mean, deviation = gmx.mean_gmt(cm, gmt, low, high) * 1e6, gmx.deviation_pct(cm, gmt, low, high)
         errors.append((mean / nominal - 1) * 100)
         flatness.append(deviation)
         print(f"trimmed_{int(nominal)}_pct = {errors[-1]:.4f}")

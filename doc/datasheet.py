@@ -725,7 +725,9 @@ def write_sheet(context):
         out += [f"The error budget of gmT before and after trim is not yet built: the {name} {reason}.{listed}", ""]
     else:
         names = sorted({key for figures in budget.values() for key in figures})
-        out += [f"The model bench of the {name} prints these budget figures at each corner.", ""]
+        out += [f"The model bench of the {name} prints these budget figures at each corner; the after-trim "
+                "terms (residue, drift, quantisation) are taken at tt alone, and the drift bench gives the "
+                "trimmed drift at every corner.", ""]
         out += table(["term"] + list(budget), [
             [key.removeprefix("budget_")] + [number(budget[corner].get(key)) for corner in budget] for key in names
         ])

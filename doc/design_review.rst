@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed (findings F1 to F8), a second reading of the plan raised
-three more cases (C1 to C3), and the first landing of the whole circuit was reviewed by reading every cell
-and bench and by benches written apart from the project's own (R1 to R9). Each row gives the failing case,
-its severity, the fix or the reason for none, the test or run that covers it, and its figure now.
+three more cases (C1 to C3), the first landing of the whole circuit was reviewed by reading every cell
+and bench and by benches written apart from the project's own (R1 to R9), and a third review added R10 to
+R14, of which R11 (the test-mode reading) has its fix in the circuit and R10, R12, R13 and R14 are still
+open. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its figure now.
 
 Figures come from the clean-clone run of ``bash .ci/run`` on commit 25701ae (14 min 0 s on 8 cores), its
 signoff/bulrail.toml part for the amplifier and signoff/pairs.toml, comparator.toml and rref.toml for the
@@ -27,25 +28,25 @@ estimated wire loads; the R3 figures are on Magic's own netlist of each leaf.
      - high
      - Ib switched with the range (5, 7.5, 10 uA); Ib comes from ib_ptat, so Ib and the pair currents scale alike with temperature and resistor corner; MS1, MS2 one large device each; clamped tail control
      - row review_f1_dynamic_bias (margins bench, limit 40 %); row startup at 0.05 V, VDD/2, VDD-0.05 V
-     - 63.9 % at ss_cold_reslow (limit 40 %); startup met, 20.1 us at ss_cold 0.05
+     - 64.7 % at ss_cold_reslow (limit 40 %); startup met, 26.3 us at ss_cold 0.05
    * - F2
      - the converter sets a chord, not gm; the code means drift apart
      - high
      - pairs and replicas in weak inversion; Ib by range keeps V_AB the same at every code; dV PTAT from lvt diodes; Ib PTAT over res_high_po, so x = V_AB/(2 n Ut) holds over temperature
      - trim bench: trimmed_100_pct, trimmed_150_pct, trimmed_200_pct after the 150 trim (row trim_err)
-     - trimmed codes within 4.22 % at ff_hot_reshigh sample 12 (row trim_err, met)
+     - trimmed codes within 4.19 % at ss_cold_reslow sample 14 (row trim_err, met)
    * - F3
      - quarter-scale replicas make the mismatch budget fail
      - high
      - P pairs 960 um2, replicas 240 um2, comparator 800 um2 a device; range switched at the references
      - row trim_err (20 samples, five corners); the trim bench prints untrimmed_pct and trim_code of each sample
-     - trim_err 4.22 % at ff_hot_reshigh sample 12; untrimmed sigma 2.1 to 2.9 % a corner after comp_sum's sinks and load were enlarged (R7; run of commit b8afd82)
+     - trim_err 4.19 % at ss_cold_reslow sample 14; untrimmed sigma 2.7 to 3.6 % a corner in the draws of this netlist (2.1 to 2.9 % in those of commit b8afd82)
    * - F4
      - the input offset budget matched no stated size
      - medium
      - pair sizes of F3; fold sources and mirror of large area
      - row offset_sigma (30 samples, seven common modes, three corners)
-     - 1.61 mV at ss_cold 0.05, sigma of 30 samples; all 630 runs converge at default tolerances
+     - 1.71 mV at ss_cold 0.05, sigma of 30 samples; all 630 runs converge at default tolerances
    * - F5
      - the overlap figure could read half of gmT from a pair that is off
      - medium
@@ -57,31 +58,31 @@ estimated wire loads; the R3 figures are on Magic's own netlist of each leaf.
      - high
      - weak inversion, low-Vdsat replica tails, A and B centred by comp_bias
      - row review_f6_replica_tails (margins bench, limit 50 mV)
-     - 158 mV at ss_cold_reslow
+     - 160 mV at ss_cold_reslow
    * - F7
      - the fold was sized for 150 uA/V and starves at 200
      - medium
      - 22.6 uA a fold branch against at most 12 uA a pair device; fold levels from self-cascodes with no resistor, so DP and VDD - DN follow the devices' Vdsat and not the resistor corner; the class-AB replicas at 1/24 for MPOUT's Vsg at the bottom rail
      - rows review_f7_pairs, review_f7_cascodes, review_f7_cascode_current (margins bench)
-     - cascode current 75.6 % at ss_cold_reslow; pairs 56.7 mV at ff_hot_reshigh; cascodes 54.6 mV at ff_hot
+     - cascode current 75.8 % at ss_cold_reslow; pairs 56.3 mV at ff_hot_reshigh; cascodes 54.3 mV at ff_hot
    * - F8
      - the output stage is in triode at the rail common modes
      - high
      - output devices with low Vdsat, Iq near 60 uA
      - rows ugf and pm at 0.1 V and VDD-0.1 V; row review_f8_second_stage (limit 10)
-     - second-stage gain 5.06 at ff_hot (pending; four attempts in the design failures document, out of reach with an lvt pfet at 0.1 V of Vsd); with Cc 3.2 pF a gate, PM 61.9 deg at ff_hot vdd/2 and UGF 2.17 MHz at ff_hot_reshigh vdd-0.1, both met
+     - second-stage gain 5.05 at ff_hot (pending; four attempts in the design failures document, out of reach with an lvt pfet at 0.1 V of Vsd); with Cc 3.2 pF a gate, PM 61.2 deg at ff_hot vdd/2 and UGF 2.16 MHz at ff_hot_reshigh vdd-0.1, both met
    * - C1
      - the production trim needs gmT, and no pin gives it; a trim by UGF rests on Cc
      - high
-     - not built: a test mode that reads the fold's output current at OUT (next issue)
-     - signoff/pending trim_test_access
-     - open
+     - pin TEST: the output devices cut, GP and GN to OUT, the fold's levels raised; a tester holding OUT at VDD/2 reads gmT as dIout/dVid over one common-mode sweep, and the trim picks the code against 150 uA/V times the characterised reading ratio (README, Production trim)
+     - trim bench: the code comes from the test-mode reading (row trim_err); reading_err_pct and row review_r11_reading_spread (R11)
+     - trim_err 4.19 % at ss_cold_reslow sample 14, met; the reading is 1.35 to 2.48 % under gmT at the drains
    * - C2
      - the follower's phase margin was budgeted at 150 uA/V only
      - medium
      - the output stage and Rz are checked at every range code
      - the follower bench prints pm_deg at 100, 150 and 200 uA/V for each common mode, all judged by row pm
-     - 61.9 deg at ff_hot vdd/2, worst over the three codes
+     - 61.2 deg at ff_hot vdd/2, worst over the three codes
    * - C3
      - current-source mismatch in comp_sum, MS1 to MS4 was outside the gmT budget and changed with the range code
      - high
@@ -91,15 +92,15 @@ estimated wire loads; the R3 figures are on Magic's own netlist of each leaf.
    * - R1
      - gmT flatness was judged without mismatch
      - high
-     - none to the replica and sense-mirror sizes yet: the N/P converter-factor term (R1's largest nominal share) was removed by the N sense ratio 1.05/4, which leaves more room for the mismatch share
+     - the N/P converter-factor term (R1's largest nominal share) was removed by the N sense ratio 1.05/4; the sense diodes (gm_sense XMP12/13, XMN12/13) at L = 6 and four times the area, Cgm 12.8 pF for the gm loop's margin (a redraw of the samples had read 8.28 %)
      - row review_r1_trimmed_flatness: flatness of every sample after its own trim, every code, five corners, 20 samples (80 mV steps)
-     - 6.93 % at ss_cold sample 15, 100 samples
+     - 6.36 % at ss_cold sample 15, 100 samples
    * - R2
      - the transconductance reaching the output is 4 to 9 % below gmT at the drains, and moves with common mode
      - high
      - not fixed: nine regulated-cascode attempts, the best unstable, and four fold-level attempts (design failures document); a weak-inversion mirror at Vds = DP loses about n exp(-DP/Ut), so 2 % needs DP near 130 mV at 85 C where the P pair at 0.05 V allows 97 mV
      - gm bench prints gout_min_us, gout_max_us and loss_pct; row review_r2_fold_loss (limit 2 %)
-     - loss 10.1 % at ss_cold_reslow 200 uA/V (pending)
+     - loss 9.69 % at ss_cold_reslow 200 uA/V (pending)
    * - R3
      - the core could not be drawn with matched devices sharing a well
      - high
@@ -111,13 +112,13 @@ estimated wire loads; the R3 figures are on Magic's own netlist of each leaf.
      - high
      - corners ss_cold_reslow and ff_hot_reshigh added to every row; the fold's DP level from a self-cascode with no resistor, so it follows the mirror's Vdsat and not the resistor corner (F7)
      - every row at five corners; the gm sweep judged from 0.05 V
-     - gmt_flat 5.76 % at ss_cold_reslow 200 uA/V; P pair 56.7 mV at ff_hot_reshigh
+     - gmt_flat 7.17 % at ff_hot_reshigh 100 uA/V (5.76 % before the sense diodes went to L = 6, R1); P pair 56.3 mV at ff_hot_reshigh
    * - R5
      - gmT drifted with temperature twice as much as Rref does
      - high
      - the comparator's Ib from ib_ptat (n Ut ln 4 over a res_high_po of the Rref kind), so G = gmf Rref and x hold over temperature; the P converter replicas' n-well at VDD, so they stay in saturation hot on the ff process, and the P sense tail at 0.9/4 to level gmT between the rails again
      - drift bench: trim at 27 C and 1.8 V, every code at -20 C and 85 C, five corners; row review_r5_trimmed_drift (+/-5 %)
-     - 6.24 % at ff_hot (pending; 14.1 % before the replicas' well moved to VDD): Rref 3.2 %, sense mirrors 1.2 %, P replicas' slope factor 1 % (design failures document, three attempts)
+     - 6.26 % at ff_hot_reshigh (pending; 14.1 % before the replicas' well moved to VDD): Rref 3.2 %, sense mirrors 1.2 %, P replicas' slope factor 1 % (design failures document, three attempts)
    * - R6
      - input noise was judged at VDD/2 only; 1/f noise of the fold mirror dominates
      - medium
@@ -129,16 +130,22 @@ estimated wire loads; the R3 figures are on Magic's own netlist of each leaf.
      - medium
      - the sensitivity bench (`make sensitivity`) put comp_sum's O1/O2 sinks and mirror load first, about 2 % of gmT sigma each: both at four times the area (same W/L), predicted sigma 5.0 % (runs by hand on the old sizes) to 3.47 % (`make sensitivity` on commit db7f2c4); Rs 82.3 kOhm centres the crossed corners
      - row trim_err (design aim 4 %)
-     - trim_err 4.22 % at ff_hot_reshigh sample 12, over the 4 % design aim; the model's error budget (model bench, budget_*_pct) carries comp_sum and the sense mirrors
+     - trim_err 4.19 % at ss_cold_reslow sample 14, over the 4 % design aim; the model's error budget (model bench, budget_*_pct) carries comp_sum and the sense mirrors
    * - R8
      - large steps into a one-pair region slew slowly; settling moves with common mode
      - medium
      - not fixed (F8, fold); floors set from today's figures
      - step bench at 0.1 V, VDD/2, VDD-0.1 V: rows review_r8_settling (<= 1250 ns), review_r8_slew_up (>= 0.5 V/us) and review_r8_slew_down (>= 0.45 V/us), floors from the run of commit ef1af5f
-     - settling 876 ns at ff_hot vdd-0.1, slew up 0.689 V/us at ss_cold vdd-0.1 and down 0.678 V/us at ss_cold 0.1 at worst
+     - settling 1007 ns at ff_hot vdd-0.1 (876 ns before Cgm went to 12.8 pF), slew up 0.689 V/us at ss_cold vdd-0.1 and down 0.746 V/us at ss_cold 0.1 at worst
    * - R9
      - bench gaps: sweep ends, start-up judged against itself, comparator headroom not printed
      - medium
      - gm sweep from 0.05 V to VDD-0.05 V; start-up compared with a reference copy at its operating point; margins from node voltages with the comparator's headroom and the fold's sink and mirror margins
      - rows review_r9_start_state, review_r9_start_out, review_r9_comparator; margins prints fold_margin_mv
-     - start-state error 0.0327 % at tt 0.05, OUT within 0.0004 mV at ss_cold vdd-0.05; comparator headroom 243 mV at ff_hot
+     - start-state error 0.0126 % at tt 0.05, OUT within 0.0005 mV at ff_hot_reshigh vdd-0.05; comparator headroom 243 mV at ff_hot
+   * - R11
+     - a trim from the test-mode reading at OUT lands two codes high, since the fold loses 6 % of gmT
+     - high
+     - in test mode the self-cascodes' low devices switch to narrower ones in their sources (DP 0.18 V, VDD-DN 0.23 V at tt, 27 C); the tester aims at 150 uA/V times reading_ratio, the mean over the five corners' nominal parts (benches/test_target.toml, `make test-target`); the fold mirror's mismatch still reaches the reading (design failures document)
+     - trim bench, five corners, 20 samples: row review_r11_reading_spread (limit 0.3 %), row trim_err with the code from OUT
+     - nominal parts within 0.094 % of the ratio; 0.753 % at ff_hot sample 16, 18 of 100 samples over 0.3 % (pending)
