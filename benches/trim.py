@@ -53,19 +53,27 @@ def sweep(head, rng, trim, label, vdd, step):
     return gmx.mean_gmt(cm, gmt, low, high) * 1e6, gmx.deviation_pct(cm, gmt, low, high)
 
 
-def sweeps(head, runs, label):
-    """Several gm sweeps in one ngspice run, so the kit's models are read once: runs maps each table's
-    name to its parameters. Returns (cm, gmT, output transconductance) by name, in A/V."""
-    text = spicerun.deck("gm.sp", {}, head)
+def repeated(text, runs):
+    """The gm deck with its sweep block once for each table of runs, after alterparam and reset."""
+    if ".control\n" not in text or ".endc" not in text:
+        raise ValueError("gm deck: no control section")
     start, end = text.index(".control\n") + len(".control\n"), text.index(".endc")
     setup, marker, sweep = text[start:end].partition("* sweep, with a solution on every grid point\n")
     if not marker or "wrdata gm.dat" not in sweep:
-        raise ValueError("gm.sp: no sweep block to repeat")
+        raise ValueError("gm deck: no sweep block to repeat")
+    if not runs:
+        raise ValueError("gm deck: no sweep asked for")
     blocks = []
     for name, params in runs.items():
         settings = "\n".join(f"alterparam {key}={value}" for key, value in params.items())
         blocks.append(f"{settings}\nreset\n{marker}{sweep.replace('wrdata gm.dat', f'wrdata {name}.dat')}")
-    spicerun.run_text(text[:start] + setup + "".join(blocks) + text[end:], label)
+    return text[:start] + setup + "".join(blocks) + text[end:]
+
+
+def sweeps(head, runs, label):
+    """Several gm sweeps in one ngspice run, so the kit's models are read once: runs maps each table's
+    name to its parameters. Returns (cm, gmT, output transconductance) by name, in A/V."""
+    spicerun.run_text(repeated(spicerun.deck("gm.sp", {}, head), runs), label)
 
     # each table as the single sweep's
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

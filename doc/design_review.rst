@@ -7,7 +7,7 @@ and bench and by benches written apart from the project's own (R1 to R9), and a 
 R14, of which R11 (the test-mode reading) has its fix in the circuit and R10, R12, R13 and R14 are still
 open. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its figure now.
 
-Figures come from the clean-clone run of ``bash .ci/run`` on commit 25701ae (14 min 0 s on 8 cores), its
+Figures come from the clean-clone run of ``bash .ci/run`` on commit 345bb7c (17 min 43 s on 8 cores), its
 signoff/bulrail.toml part for the amplifier and signoff/pairs.toml, comparator.toml and rref.toml for the
 drawn leaves. The amplifier's rows simulate pairs, comparator and rref from their extracted views (Magic's
 netlist with each device's fingers merged, all its capacitance kept) and the other leaves as schematics with
@@ -106,7 +106,7 @@ estimated wire loads; the R3 figures are on Magic's own netlist of each leaf.
      - high
      - one well a body net; pairs interdigitated ABBA in their own wells, the N wells isolated over deep n-well; the comparator as A B B A / C D D C halves in wells of their own source; Rref strings of both sides interleaved R1 R2 R2 R1 with dummies
      - signoff/pairs.toml, comparator.toml, rref.toml: DRC, LVS and one row each on Magic's netlist; the amplifier's rows run on each leaf's merged extracted view (layout/merge.py, `make extracted`)
-     - pairs, comparator and rref: DRC clean in KLayout and Magic, LVS match; comparator offset 0.705 mV sigma (limit 0.707), pairs offset 0.349 mV (limit 0.5), tap ratio 0.0129 % (limit 0.05)
+     - pairs, comparator and rref: DRC clean in KLayout and Magic, LVS match; comparator offset 0.705 mV sigma (limit 0.707), pairs offset 0.349 mV (limit 0.5), tap ratio 0.0163 % (limit 0.05, Rs 85.8 kOhm)
    * - R4
      - the P pair runs out of Vds at the bottom rail at ff with res high; MOS and resistor corners were paired one way
      - high

@@ -2,6 +2,7 @@
 
 import os
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -39,3 +40,24 @@ def test_a_dead_part_raises():
         trim.choose_code(0.0)
     with pytest.raises(ValueError):
         trim.choose_code(float("nan"))
+
+
+def test_sweeps_repeat_the_gm_deck_once_a_table():
+    text = (Path(trim.__file__).parent / "gm.sp").read_text()
+    deck = trim.repeated(text, {"first": {"rng": 1, "test": 1}, "second": {"rng": 2, "test": 0}})
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    assert control.count("reset\n") == 2
+    assert control.count("tran $&second") == 2
+    assert "wrdata first.dat" in control and "wrdata second.dat" in control and "gm.dat" not in control
+    assert control.index("alterparam rng=1") < control.index("wrdata first.dat") < control.index("alterparam rng=2")
+    assert control.count("set wr_vecnames") == 1
+
+
+def test_sweeps_refuse_a_deck_without_a_sweep():
+    with pytest.raises(ValueError):
+        trim.repeated("* no control\n.end\n", {"first": {"rng": 1}})
+    with pytest.raises(ValueError):
+        trim.repeated(".control\nop\n.endc\n.end\n", {"first": {"rng": 1}})
+    text = (Path(trim.__file__).parent / "gm.sp").read_text()
+    with pytest.raises(ValueError):
+        trim.repeated(text, {})

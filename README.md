@@ -72,7 +72,7 @@ unknown and from floating pins in Icarus (decoder.unknown_outputs).
 
 ## Results
 
-The worst value over the five corners comes from the clean-clone run of `bash .ci/run` on commit 25701ae
+The worst value over the five corners comes from the clean-clone run of `bash .ci/run` on commit 345bb7c
 (build/signoff/bulrail/spec/table.md): tt; ss_cold (ss, -20 C, 1.62 V, passives high); ff_hot (ff, 85 C,
 1.98 V, passives low); ss_cold_reslow and ff_hot_reshigh, the same with the passives crossed. The drawn
 leaves (pairs, comparator and rref) are simulated from their extracted views, Magic's netlist with each
@@ -82,40 +82,39 @@ row of their own on Magic's netlist (signoff/pairs.toml, comparator.toml, rref.t
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| gmT flat over 0.05 V to VDD-0.05 V (gmt_flat) | <= 8 % | 5.76 % | ss_cold_reslow 200 uA/V | met |
-| mean gmT after the one trim, 20 samples a corner (trim_err) | <= 5 % | 4.22 % | ff_hot_reshigh sample 12 | met |
-| follower UGF after trim, 150 uA/V (ugf) | >= 2 MHz | 2.17 MHz | ff_hot_reshigh vdd-0.1 | met |
-| follower phase margin, every range code (pm) | >= 55 deg | 61.9 deg | ff_hot vdd/2 | met |
-| gm-control loop phase margin (gm_loop_pm) | >= 45 deg | 53.4 deg | ff_hot vdd/2 | met |
-| input offset sigma, 30 samples, seven common modes (offset_sigma) | <= 4 mV | 1.61 mV | ss_cold 0.05, sigma of 30 samples | met, all 630 runs |
+| gmT flat over 0.05 V to VDD-0.05 V (gmt_flat) | <= 8 % | 7.17 % | ff_hot_reshigh 100 uA/V | met |
+| mean gmT after the one trim, 20 samples a corner (trim_err) | <= 5 % | 4.19 % | ss_cold_reslow sample 14 | met |
+| follower UGF after trim, 150 uA/V (ugf) | >= 2 MHz | 2.16 MHz | ff_hot_reshigh vdd-0.1 | met |
+| follower phase margin, every range code (pm) | >= 55 deg | 61.2 deg | ff_hot vdd/2 | met |
+| gm-control loop phase margin (gm_loop_pm) | >= 45 deg | 56.9 deg | ff_hot vdd/2 | met |
+| input offset sigma, 30 samples, seven common modes (offset_sigma) | <= 4 mV | 1.71 mV | ss_cold 0.05, sigma of 30 samples | met, all 630 runs |
 | supply current (idd) | <= 320 uA | 278 uA | tt | met |
-| pair overlap (overlap) | >= 50 mV | 849 mV | ss_cold_reslow 200 uA/V | met |
+| pair overlap (overlap) | >= 50 mV | 851 mV | ss_cold_reslow 200 uA/V | met |
 | output-pair gm (gm_out) | >= 0.8 mS | 2.42 mS | ff_hot_reshigh | met |
-| whole circuit tracking with its decoder (job) | <= 10 mV | 1.53 mV | ff_hot_reshigh | met |
-| the same at tt alone (job_typical) | <= 10 mV | 1.1 mV | tt | met |
-| start-up (startup) | <= 100 us | 20.1 us | ss_cold 0.05 | met |
-| open-loop gain (aol, stretch) | >= 80 dB | 82.6 dB | tt | met |
-| input noise at 10 kHz (noise, stretch) | <= 80 nV/rtHz | 106 nV/rtHz | ff_hot_reshigh | missed |
+| whole circuit tracking with its decoder (job) | <= 10 mV | 1.57 mV | ff_hot_reshigh | met |
+| the same at tt alone (job_typical) | <= 10 mV | 1.11 mV | tt | met |
+| start-up (startup) | <= 100 us | 26.3 us | ss_cold 0.05 | met |
+| open-loop gain (aol, stretch) | >= 80 dB | 82.7 dB | tt | met |
+| input noise at 10 kHz (noise, stretch) | <= 80 nV/rtHz | 104 nV/rtHz | ff_hot_reshigh | missed |
 | decoder against its code table, all 64 codes (decoder_bench) | 0 failures | 0 | tt | met |
 | decoder outputs known after power-up (decoder_reset) | 0 unknown bits | 0 | tt | met |
 | decoder routed with no violation (flow_violations) | 0 | 0 | tt | met |
 | decoder setup slack, slow and fast corners, 5 % derate (flow_setup) | >= 0 ns | 3.48 ns | slow corner | met |
 | decoder hold slack, the same (flow_hold) | >= 0 ns | 0.379 ns | fast corner | met |
-| model against the transistors, gmT over common mode at 150 uA/V (model_agree) | <= 3 % | 1.35 % | ss_cold | met |
+| model against the transistors, gmT over common mode at 150 uA/V (model_agree) | <= 3 % | 1.34 % | ss_cold | met |
 
-The design review's own rows (doc/design_review.rst) add the fold loss (10.1 % at ss_cold_reslow 200 uA/V, against 2 %),
-the trimmed drift from -20 to 85 C (6.24 % at ff_hot, against 5 %), the second-stage gain at the
-output extremes (5.06 at ff_hot, against 10), the flatness of every mismatch sample after its own
-trim (6.93 % at ss_cold sample 15), the follower's step response and the operating-point margins; the unmet
-ones are on signoff/pending with their causes and attempts in the design failures document.
+The design review's own rows (doc/design_review.rst) add the fold loss (9.69 % at ss_cold_reslow 200 uA/V, against 2 %),
+the trimmed drift from -20 to 85 C (6.26 % at ff_hot_reshigh, against 5 %), the second-stage gain at the
+output extremes (5.05 at ff_hot, against 10), the test-mode reading against the tester's ratio (0.75 % at
+ff_hot sample 16, against 0.3 %), the flatness of every mismatch sample after its own trim (6.36 % at
+ss_cold sample 15), the follower's step response and the operating-point margins; the unmet ones are on
+signoff/pending with their causes and attempts in the design failures document.
 
-That run took 14 min 0 s on 8 cores. The clean-clone run of the same commit pinned to two cores (`taskset -c 0,1
-bash .ci/run`) took 45 min 39 s, inside the 60 minutes that CI allows a two-core machine, with the same
-figures. Both ended SIGNOFF OPEN for bulrail and SIGNOFF PASS for pairs, comparator and rref. Read from the
-times of the two-core run's folders, the trim row takes about 26 core-minutes, the offset row 25 and the start-up row 7.
-Every figure equals that of a sign-off run of commit 3a23e30, before the gm sweep and the offset bench were
-changed to solve each point from the one before, within 0.2 % (the design failures document, "The sign-off
-did not fit a two-core machine").
+That run took 17 min 43 s on 8 cores and ended SIGNOFF OPEN for bulrail and SIGNOFF PASS for pairs,
+comparator and rref. Its 584 figures equal those of a sign-off run of commit b1bf5ae's tree, which differs
+only in running the trim bench's sweeps as five ngspice processes a sample and the model's after-trim terms
+at every corner. Read from the run folders' times, the offset row takes about 39 core-minutes, the trim row 31 and
+the start-up row 16.
 
 The [datasheet](doc/datasheet.md) gives every row's minimum, typical and maximum figure over the five corners
 with its source, the trim and drift tables and the main curves, generated from the sign-off run that it names.

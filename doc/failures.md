@@ -641,6 +641,10 @@ pair works alone) and from 3.87 to 6.07 % at ff_hot; ss_cold and the crossed col
 5.37 %, 5.76 to 5.47 %). The P-side diodes alone at W/L 107 (320/3) gave 9.14 %, at W/L 20 (120/6 and 160/8)
 6.91 and 6.90 %; they stay at 160/6. Levelling the N and P sense ratios' temperature dependence again is
 left open, with the flatness met.
+The clean-clone run of commit 345bb7c: trim_err 4.19 % at ss_cold_reslow sample 14, review_r1_trimmed_flatness
+6.36 % at ss_cold sample 15, gmt_flat 7.17 % at ff_hot_reshigh 100 uA/V, gm_loop_pm 56.9 deg at ff_hot
+VDD/2 (53.4 before), all met. The slower gm loop costs the step and start-up rows: 0.1 % settling 1007 ns at
+ff_hot, VDD-0.1 V (876 ns before, floor 1250 ns), start-up 26.3 us at ss_cold, 0.05 V (20.1 us before).
 
 ## Switched gates in the fold's bias slowed every operating point
 
