@@ -113,8 +113,10 @@ signoff/pending with their causes and attempts in the design failures document.
 That run took 17 min 43 s on 8 cores and ended SIGNOFF OPEN for bulrail and SIGNOFF PASS for pairs,
 comparator and rref. Its 584 figures equal those of a sign-off run of commit b1bf5ae's tree, which differs
 only in running the trim bench's sweeps as five ngspice processes a sample and the model's after-trim terms
-at every corner. Read from the run folders' times, the offset row takes about 39 core-minutes, the trim row 31 and
-the start-up row 16.
+at every corner. The clean-clone run of the same commit pinned to two cores (`taskset -c 0,1 bash .ci/run`)
+took 56 min 19 s, inside the 60 minutes that CI allows a two-core machine but with under 4 minutes to spare,
+with the same 584 figures. Read from the times of the two-core run's folders, the offset row takes about 31
+core-minutes, the trim row 27 and the start-up row 12.
 
 The [datasheet](doc/datasheet.md) gives every row's minimum, typical and maximum figure over the five corners
 with its source, the trim and drift tables and the main curves, generated from the sign-off run that it names.

@@ -608,7 +608,11 @@ at tt by 1.1 % and gmT at the drains by 0.004 %. With sigma(Vt) near 0.14 mV a d
 0.22 % sigma, as the samples show. In normal operation the same error is only a gain error inside the loop.
 Attempts: the fold levels above (systematic part only); the mirror at four times the area (2400 um2 each),
 which met 0.29 % at tt but took the follower's phase margin at tt from 68.3 to 55.5 deg and the UGF at
-VDD-0.1 V from 2.60 to 2.30 MHz through the MIRRORGATE pole.
+VDD-0.1 V from 2.60 to 2.30 MHz through the MIRRORGATE pole; on a copy, a 2 kOhm res_high_po (4/24) in each
+mirror source, shorted by a 60 um nfet except in test mode: the reading's sigma over the samples fell from
+0.25 to 0.14 % (tt and ff_hot, 20 samples each, signoff sim of the trim bench), but 0.42 % at ff_hot sample
+10 and 3 of 40 samples still over 0.3 %, since the resistors' own mismatch (about 0.2 % each) takes the
+place of the mirror's and only about 80 mV of the test mode's 0.18 V DP is left for them.
 Not fixed here: the mirror needs less gm against its current (degeneration or a higher overdrive), which
 needs the P-side folding node higher, the headroom that the P pair's well at VDD is to give. The row stays
 on signoff/pending.
@@ -659,3 +663,17 @@ Fix: the switches sit in the low devices' sources instead, each path with its ow
 pfet): 775, 540 and 777 iterations, the offset bench 44.9 s. In normal operation 47 Ohm of switch in
 series with about 23 kOhm of triode moves DP by 0.1 mV; gmT at tt is unchanged to five digits and the
 fold loss at 200 uA/V reads 8.90 % against 9.05 % with switched gates.
+
+## The sign-off's two-core time grew to 56 minutes
+
+Seen in the clean-clone run of commit 345bb7c pinned to two cores: 56 min 19 s (spec check 3062 s, faults
+95 s) against 45 min 39 s for commit 25701ae; on 8 cores 17 min 43 s against 14 min 0 s. Read from the
+two-core run's folders, offset took 30.9 core-minutes, trim 27.3, start-up 11.5 and the model 6.7.
+Cause: the test-mode devices (about 30 more transistors on every deck's netlist), the trim's extra sweep at
+code 8 in normal operation for the reading's spread, the model's complete budget and the slower gm loop
+(Cgm 12.8 pF) in the start-up and step transients.
+Fix so far: the trim's five sweeps a sample run as two ngspice processes (one read of the kit's models each)
+and the model's after-trim terms at tt alone again; a run of the model's after-trim terms at every corner and
+the trim as five processes had taken 18 min 33 s on 8 cores. The margin under 60 minutes is under 4
+minutes, so the next landing must buy time back, the offset bench first: its 630 runs spend about 4.5 s of
+their 5.5 s reading the netlist and the kit's models.
