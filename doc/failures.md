@@ -669,7 +669,7 @@ fold loss at 200 uA/V reads 8.90 % against 9.05 % with switched gates.
 Seen in the clean-clone run of commit 345bb7c pinned to two cores: 56 min 19 s (spec check 3062 s, faults
 95 s) against 45 min 39 s for commit 25701ae; on 8 cores 17 min 43 s against 14 min 0 s. Read from the
 two-core run's folders, offset took 30.9 core-minutes, trim 27.3, start-up 11.5 and the model 6.7.
-Cause: the test-mode devices (about 30 more transistors on every deck's netlist), the trim's extra sweep at
+Cause: the test-mode devices (25 more transistors on every deck's netlist), the trim's extra sweep at
 code 8 in normal operation for the reading's spread, the model's complete budget and the slower gm loop
 (Cgm 12.8 pF) in the start-up and step transients.
 Fix so far: the trim's five sweeps a sample run as two ngspice processes (one read of the kit's models each)
