@@ -46,8 +46,8 @@ XMPBIAS2 FLOATN BFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 
 * (DP about 92 mV at ff_hot, 35 mV above the mirror's Vdsat; the P pair keeps 57 mV at 0.05 V)
 XMNCASBIAS CASN CASN CASNLOW VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=5 as=5 pd=21 ps=21
 * test mode: the low devices' sources switch from the normal W to a quarter of it (W/L 2 against 19
-* for the PMOS), which lifts DP to 0.18 V and VDD-DN to 0.23 V at tt, 27 C; more squeezes the P pair at 0.05 V
-* on the ff process and spreads the reading over corners. The switches sit in the sources, where
+* for the PMOS), which lifts DP to 0.18 V and VDD-DN to 0.23 V at tt, 27 C; more squeezes the P pair
+* at 0.05 V on the ff process and spreads the reading over corners. The switches sit in the sources, where
 * 47 Ohm in series with 23 kOhm of triode moves DP by 0.1 mV; switched gates slowed every
 * operating point by half again.
 XMNCASLOW CASNLOW CASN SWN0 VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4

@@ -149,3 +149,27 @@ estimated wire loads; the R3 figures are on Magic's own netlist of each leaf.
      - in test mode the self-cascodes' low devices switch to narrower ones in their sources (DP 0.18 V, VDD-DN 0.23 V at tt, 27 C); the tester aims at 150 uA/V times reading_ratio, the mean over the five corners' nominal parts (benches/test_target.toml, `make test-target`); the fold mirror's mismatch still reaches the reading (design failures document)
      - trim bench, five corners, 20 samples: row review_r11_reading_spread (limit 0.3 %), row trim_err with the code from OUT
      - nominal parts within 0.094 % of the ratio; 0.753 % at ff_hot sample 16, 18 of 100 samples over 0.3 % (pending)
+   * - R10
+     - the follower's UGF falls 13 to 20 % at VDD-0.1 V against mid-rail at every corner; the Miller capacitors on the output gates lose to the gates' capacitance where the second stage's gain collapses
+     - high
+     - not built yet: capacitors into the output branch's cascode sources (DN1, DP1) with their res_high_po, and gain at the top rail (signoff/pending review_r10_spread)
+     - follower at 0.1, 0.3, VDD/2, VDD-0.3 and VDD-0.1 V: UGF and closed-loop bandwidth spread within 8 % of their mean, five corners (not built)
+     - from the review's runs on the extracted core: UGF 2.56 to 3.33 MHz at tt (row ugf met, 2.16 MHz at worst in the run named above)
+   * - R12
+     - a 10 mV step at VDD-0.1 V takes 2.5 times as long to settle to 0.1 % as at mid-rail: the gm loop's tail moves reach OUT where the P pair turns off
+     - high
+     - not built yet (signoff/pending review_r12_settling)
+     - step bench at the five common modes: 0.1 % settling within 450 ns, five corners (not built)
+     - review_r8_settling 1007 ns at ff_hot vdd-0.1 (floor 1250 ns), slower than the review's 872 ns since Cgm went to 12.8 pF (R1)
+   * - R13
+     - with IBIAS absent the amplifier draws 0.2 to 2.5 mA with both output devices on; there is no off state
+     - high
+     - not built yet: a bias-present detector that reuses the test mode's gate pulls (signoff/pending review_r13_off_state)
+     - supply current with IBIAS at 0 within 2 uA, OUT leakage within 1 uA, IBIAS 50 us late settling within 100 us, five corners (not built)
+     - from the review's runs: 1.01 mA at tt, 2.46 mA at ff_hot_reshigh
+   * - R14
+     - the buffer's input noise over 0.5 to 150 Hz is 9 to 13 uVrms, nearly all the fold mirror's 1/f noise
+     - high
+     - not built yet: the P pair's well to VDD for headroom, then a degenerated fold mirror (signoff/pending review_r14_lf_noise); the same headroom serves R2 and R11
+     - noise bench from 0.1 Hz to 100 kHz at VDD/2 and the common-mode ends: at most 4 uVrms, five corners (not built)
+     - from the review's runs: 10.5 uVrms at tt, VDD/2; review_r6_noise 130 nV/rtHz at 10 kHz, ff_hot_reshigh 0.05, in the run named above

@@ -40,8 +40,8 @@ gmT = 4/Rref divided by tanh(x)/x, x = V_AB/(2 n Ut), which the reference string
 ## Production trim
 
 A tester reaches gmT through the test mode. With TEST high the output devices are held off, GP and GN
-are joined to OUT, and the fold's level shifters move DP and VDD-DN up (to about 0.18 V and 0.23 V at tt,
-27 C) so that the fold loses less of the signal current. The tester holds OUT at VDD/2, sweeps the common
+are joined to OUT, and the fold's level shifters move DP and VDD-DN up (to about 0.18 V and 0.23 V in an
+operating point run by hand at tt, 27 C, on the cells of commit b1bf5ae) so that the fold loses less of the signal current. The tester holds OUT at VDD/2, sweeps the common
 mode from 0.05 V to VDD-0.05 V in 0.17 V steps at 150 uA/V and code 8, reads dIout/dVid at each point
 from a 0.4 mV differential step, and takes the mean. It then picks the code nearest to 150 uA/V times
 reading_ratio, the mean ratio of that reading to gmT at the pairs' drains on nominal parts at the five
