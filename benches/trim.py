@@ -53,8 +53,12 @@ def sweep(head, rng, trim, label, vdd, step):
     return gmx.mean_gmt(cm, gmt, low, high) * 1e6, gmx.deviation_pct(cm, gmt, low, high)
 
 
-def repeated(text, runs):
-    """The gm deck with its sweep block once for each table of runs, after alterparam and reset."""
+def repeated(text, runs, after=None):
+    """The gm deck with its sweep block once for each table of runs, after alterparam and reset.
+
+    after maps a table's name to control lines run once that table is written; a value of runs may
+    name a control variable ("$trim_code") that such lines set.
+    """
     if ".control\n" not in text or ".endc" not in text:
         raise ValueError("gm deck: no control section")
     start, end = text.index(".control\n") + len(".control\n"), text.index(".endc")
@@ -63,17 +67,35 @@ def repeated(text, runs):
         raise ValueError("gm deck: no sweep block to repeat")
     if not runs:
         raise ValueError("gm deck: no sweep asked for")
+    unknown = set(after or {}) - set(runs)
+    if unknown:
+        raise ValueError(f"gm deck: lines after {', '.join(sorted(unknown))}, which is not a sweep")
     blocks = []
     for name, params in runs.items():
         settings = "\n".join(f"alterparam {key}={value}" for key, value in params.items())
         blocks.append(f"{settings}\nreset\n{marker}{sweep.replace('wrdata gm.dat', f'wrdata {name}.dat')}")
+        blocks.append((after or {}).get(name, ""))
     return text[:start] + setup + "".join(blocks) + text[end:]
 
 
-def sweeps(head, runs, label):
+def code_choice(target_us):
+    """Control lines that pick the code from the test-mode sweep just run, by choose_code's rule, into
+    $trim_code; the reading's mean over the sweep is the window's, since the sweep spans 0.05 V to VDD-0.05 V."""
+    last = TRIM_CODES - 1
+    return (f"* the tester's code from this reading: nearest whole step of {TRIM_STEP:g} towards {target_us:.10g} uA/V\n"
+            "let reading_us = 1e6*mean(iout/vid)\n"
+            f"let chosen_code = {TRIM_CENTRE} + floor(({target_us:.17g}/reading_us - 1)/{TRIM_STEP:g} + 0.5)\n"
+            "if chosen_code < 0\n  let chosen_code = 0\nend\n"
+            f"if chosen_code > {last}\n  let chosen_code = {last}\nend\n"
+            "print chosen_code\n"
+            'set trim_code = "$&chosen_code"\n')
+
+
+def sweeps(head, runs, label, after=None):
     """Several gm sweeps in one ngspice run, so the kit's models are read once: runs maps each table's
-    name to its parameters. Returns (cm, gmT, output transconductance) by name, in A/V."""
-    spicerun.run_text(repeated(spicerun.deck("gm.sp", {}, head), runs), label)
+    name to its parameters. Returns (cm, gmT, output transconductance) by name, in A/V, and the values
+    that the run printed."""
+    values = spicerun.run_text(repeated(spicerun.deck("gm.sp", {}, head), runs, after), label)
 
     # each table as the single sweep's
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -82,7 +104,7 @@ def sweeps(head, runs, label):
         table = gmx.read_table(folder / f"{name}.dat")
         cm, _, _, gmt = gmx.transconductances(table)
         found[name] = (cm, gmt, gmx.output_gm(table))
-    return found
+    return found, values
 
 
 def test_reading_us(head, label="trim_reading"):
@@ -111,15 +133,22 @@ def trim(head):
 
 
 def main():
-    # the tester's reading at OUT, and gmT at the drains in normal operation, both at code 8
+    # one ngspice run: the tester's reading at OUT and gmT at the drains, both at code 8, then the
+    # code chosen from the reading inside the run, and every range code's sweep at that code
     head = spicerun.header(temp=TRIM_TEMP, vdd=TRIM_VDD)
     low, high = 0.05, TRIM_VDD - 0.05
-    measured = sweeps(head, {"trim_reading": {"rng": TRIM_RANGE, "trim": TRIM_CENTRE, "cmstep": MEAN_STEP, "test": 1},
-                             "trim_drains": {"rng": TRIM_RANGE, "trim": TRIM_CENTRE, "cmstep": MEAN_STEP, "test": 0}},
-                      "trim_measure")
+    target = NOMINAL_US[TRIM_RANGE] * reading_ratio()
+    runs = {"trim_reading": {"rng": TRIM_RANGE, "trim": TRIM_CENTRE, "cmstep": MEAN_STEP, "test": 1},
+            "trim_drains": {"rng": TRIM_RANGE, "trim": TRIM_CENTRE, "cmstep": MEAN_STEP, "test": 0}}
+    runs.update({f"range{rng}": {"rng": rng, "trim": "$trim_code", "cmstep": FLAT_STEP, "test": 0}
+                 for rng in NOMINAL_US})
+    measured, values = sweeps(head, runs, "trim_sweeps", after={"trim_reading": code_choice(target)})
     cm, _, output = measured["trim_reading"]
     reading = gmx.mean_gmt(cm, output, low, high) * 1e6
-    code = choose_code(reading, NOMINAL_US[TRIM_RANGE] * reading_ratio())
+    code = choose_code(reading, target)
+    if values.get("chosen_code") != code:
+        raise RuntimeError(f"trim_sweeps: ngspice chose code {values.get('chosen_code')} where the reading "
+                           f"{reading:.6f} uA/V gives {code}")
     print(f"reading_us = {reading:.4f}")
     print(f"trim_code = {code}")
     cm, gmt, _ = measured["trim_drains"]
@@ -131,10 +160,8 @@ def main():
     # check every range code with that one trim, mean and flatness
     errors = []
     flatness = []
-    ranges = sweeps(head, {f"range{rng}": {"rng": rng, "trim": code, "cmstep": FLAT_STEP, "test": 0}
-                           for rng in NOMINAL_US}, "trim_ranges")
     for rng, nominal in NOMINAL_US.items():
-        cm, gmt, _ = ranges[f"range{rng}"]
+        cm, gmt, _ = measured[f"range{rng}"]
         mean, deviation = gmx.mean_gmt(cm, gmt, low, high) * 1e6, gmx.deviation_pct(cm, gmt, low, high)
         errors.append((mean / nominal - 1) * 100)
         flatness.append(deviation)

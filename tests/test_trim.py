@@ -1,7 +1,10 @@
 """bulrail trim code choice"""
 
 import os
+import shutil
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -61,3 +64,31 @@ def test_sweeps_refuse_a_deck_without_a_sweep():
     text = (Path(trim.__file__).parent / "gm.sp").read_text()
     with pytest.raises(ValueError):
         trim.repeated(text, {})
+
+
+def test_code_choice_follows_after_its_table_and_feeds_the_ranges():
+    text = (Path(trim.__file__).parent / "gm.sp").read_text()
+    runs = {"reading": {"test": 1, "trim": 8}, "range0": {"rng": 0, "trim": "$trim_code"}}
+    deck = trim.repeated(text, runs, after={"reading": trim.code_choice(147.0)})
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    assert control.index("wrdata reading.dat") < control.index("set trim_code") < control.index("alterparam rng=0")
+    assert "alterparam trim=$trim_code" in control
+    with pytest.raises(ValueError):
+        trim.repeated(text, runs, after={"elsewhere": "echo\n"})
+
+
+def test_code_choice_in_ngspice_is_choose_code():
+    # readings on both sides of the target, between step edges, and beyond both ends of the codes
+    target = 146.7
+    readings = [146.7, 150.2, 143.1, 139.0, 155.5, 160.3, 128.4, 120.0, 200.0, 90.0]
+    blocks = [f"let vid = 0*vector(4) + 2e-4\nlet iout = vid*{reading}e-6\n{trim.code_choice(target)}"
+              for reading in readings]
+    deck = "* code choice\nR1 a 0 1\n.control\n" + "".join(blocks) + ".endc\n.end\n"
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice not found on PATH; the code choice case needs it")
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / "choice.sp").write_text(deck)
+        done = subprocess.run([ngspice, "-b", "choice.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    chosen = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.startswith("chosen_code")]
+    assert chosen == [trim.choose_code(reading, target) for reading in readings]
