@@ -16,47 +16,28 @@ let vn_nv = inoise_spectrum*1e9
 print vn_nv
 
 * contributors: share of the output noise power
-* ngspice cannot list vectors: names come from display, in chunks (backquote output is bounded)
-display > vectors.txt
-set noglob
-* device totals, without their generators (id, 1overf, rd and so on)
-set devices = "grep -o 'onoise[._][^:]*:' vectors.txt | grep -v -e [.]1overf: -e [.]id: -e [.]ig[bds]: -e [.]rb[dps][bds]: -e [.]r[dgs]: -e _thermal -e _1overf -e spectrum | tr -d :[:blank:]"
-set count = `$devices | grep -c .`
-let top = 0*vector(3)
+let noise_top1_pct = 0
+let noise_top2_pct = 0
+let noise_top3_pct = 0
 set top1 = none
 set top2 = none
 set top3 = none
-let first = 1
-while first <= $count
-  let last = first + 199
-  set lines = "$&first,$&last"p
-  set chunk = ( `$devices | sed -n $lines` )
-  foreach name $chunk
-    let share = 100*($name/onoise_spectrum)^2
-    if share > top[2]
-      if share > top[1]
-        set top3 = $top2
-        let top[2] = top[1]
-        if share > top[0]
-          set top2 = $top1
-          let top[1] = top[0]
-          set top1 = $name
-          let top[0] = share
-        else
-          set top2 = $name
-          let top[1] = share
-        end
-      else
-        set top3 = $name
-        let top[2] = share
-      end
-    end
-  end
-  let first = first + 200
-end
-let noise_top1_pct = top[0]
-let noise_top2_pct = top[1]
-let noise_top3_pct = top[2]
+* every vector at full precision in one print, since a lookup by name costs 4 ms among the
+* plot's 8800 vectors; then the device totals, without their generators (id, 1overf, rd and
+* so on), by magnitude, the first of equals first (setcs keeps case; set drops blanks at =)
+set noglob
+set digits = $numdgt
+set numdgt = 17
+print all > vectors.txt
+set numdgt = $digits
+setcs largest = "grep '^onoise[._]' vectors.txt | sed 's/ [=] -*/: /' | grep -v -e [.]1overf: -e [.]id: -e [.]ig[bds]: -e [.]rb[dps][bds]: -e [.]r[dgs]: -e _thermal -e _1overf -e spectrum | LC_ALL=C sort -s -g -r -k2,2 | head -3 | cut -d: -f1"
+set top = ( `$largest` )
+set top1 = $top[1]
+set top2 = $top[2]
+set top3 = $top[3]
+let noise_top1_pct = 100*($top1/onoise_spectrum)^2
+let noise_top2_pct = 100*($top2/onoise_spectrum)^2
+let noise_top3_pct = 100*($top3/onoise_spectrum)^2
 echo noise contributor 1: $top1
 echo noise contributor 2: $top2
 echo noise contributor 3: $top3
