@@ -7,6 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+INCLUDE = re.compile(r"(?im)^\.include\s+\"?(?:\$ROOT|" + re.escape(str(ROOT)) + r")/((?:benches|cells)/[^\"\s]+)\"?\s*$")
+COSIM = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                      r"no such vector|Undefined parameter|Unable to open|measure .* failed", re.M)
 
@@ -29,6 +31,32 @@ def deck(name, params, head):
     lines = [title, head, f'.include "{os.environ["SIGNOFF_NETLIST"]}"', rest[:end]]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n.end\n"
+
+
+def cosim_deck(name, params, head):
+    """A bench deck whose circuit holds the decoder's d_cosim, laid out as signoff lays out a plain deck: the
+    project's includes inlined, and each compiled file that sim_args names linked into the run folder, since
+    ngspice reads sim_args lower-cased and leaves $ROOT in it unexpanded."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    def inlined(text, depth=0):
+        if depth > 8:
+            raise ValueError(f"{name}: includes nested deeper than 8")
+        return INCLUDE.sub(lambda found: inlined((ROOT / found.group(1)).read_text(), depth + 1), text)
+
+    def linked(found):
+        target = ROOT / found.group(1)
+        if not target.is_file():
+            raise ValueError(f"{target}: no such file (run make rtl first)")
+        link = folder / f"cosim_{target.name.lower()}"
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(target)
+        return f'sim_args=["./{link.name}"]'
+
+    text = deck(name, params, head)
+    title, _, rest = text.partition("\n")
+    return f"{title}\n{COSIM.sub(linked, inlined(rest))}"
 
 
 def run(name, params, head, label):
