@@ -62,7 +62,8 @@ RINP INPS INP 1k
 RINN INNS INN 1k
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8 gmin=1e-15
-.options noopiter gminfactor=2
+* keepopinfo: ac's own operating point is read, so no op runs beside it
+.options noopiter gminfactor=2 keepopinfo
 
 .control
 set num_threads=1
@@ -117,8 +118,19 @@ while index < points
   while level < 5
     let control = controls[level]
     alter ICTL dc = control
-    * read the bias currents at the operating point
-    op
+    * read each pair's gm from the 1 Hz small-signal response
+    ac lin 1 1 1
+    let vid[row] = real(v(inp) - v(inn))
+    let in[row] = real(i(vpn1) - i(vpn2))
+    let ip[row] = real(i(vpp1) - i(vpp2))
+    * gm/Id of the sense mirrors' diodes, N side then P side
+    let gidp12[row] = @m.xsense.xmp12.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.xsense.xmp12.msky130_fd_pr__pfet_01v8_lvt[id])
+    let gidn14[row] = @m.xsense.xmn14.msky130_fd_pr__nfet_01v8[gm]/abs(@m.xsense.xmn14.msky130_fd_pr__nfet_01v8[id])
+    let gidn12[row] = @m.xsense.xmn12.msky130_fd_pr__nfet_01v8_lvt[gm]/abs(@m.xsense.xmn12.msky130_fd_pr__nfet_01v8_lvt[id])
+    let gidp14[row] = @m.xsense.xmp14.msky130_fd_pr__pfet_01v8[gm]/abs(@m.xsense.xmp14.msky130_fd_pr__pfet_01v8[id])
+    destroy
+    * read the bias currents at the operating point that ac solved first, kept by keepopinfo
+    setplot op1
     let cm[row] = common_mode
     let ictl[row] = control
     let tailn[row] = i(vsn)
@@ -132,18 +144,6 @@ while index < points
     let dp[row] = v(dp1)
     let sn[row] = v(psn)
     let sp[row] = v(psp)
-    * gm/Id of the sense mirrors' diodes, N side then P side
-    let gidp12[row] = @m.xsense.xmp12.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.xsense.xmp12.msky130_fd_pr__pfet_01v8_lvt[id])
-    let gidn14[row] = @m.xsense.xmn14.msky130_fd_pr__nfet_01v8[gm]/abs(@m.xsense.xmn14.msky130_fd_pr__nfet_01v8[id])
-    let gidn12[row] = @m.xsense.xmn12.msky130_fd_pr__nfet_01v8_lvt[gm]/abs(@m.xsense.xmn12.msky130_fd_pr__nfet_01v8_lvt[id])
-    let gidp14[row] = @m.xsense.xmp14.msky130_fd_pr__pfet_01v8[gm]/abs(@m.xsense.xmp14.msky130_fd_pr__pfet_01v8[id])
-    destroy
-
-    * read each pair's gm from the 1 Hz small-signal response
-    ac lin 1 1 1
-    let vid[row] = real(v(inp) - v(inn))
-    let in[row] = real(i(vpn1) - i(vpn2))
-    let ip[row] = real(i(vpp1) - i(vpp2))
     destroy
     let row = row + 1
     let level = level + 1
