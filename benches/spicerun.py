@@ -65,7 +65,14 @@ def run(name, params, head, label):
 
 
 def run_text(text, label):
-    """Run a deck's text in the run folder; return its printed values. Any ngspice error raises."""
+    """Run a deck's text in the run folder; return its printed values, the last of a repeated name. Any
+    ngspice error raises."""
+    return dict(run_printed(text, label))
+
+
+def run_printed(text, label):
+    """Run a deck's text in the run folder; return its printed (name, value) pairs in order. Any ngspice
+    error raises."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / f"{label}.sp"
     path.write_text(text)
@@ -77,9 +84,9 @@ def run_text(text, label):
     if done.returncode != 0 or FAILURE.search(log):
         found = FAILURE.search(log)
         raise RuntimeError(f"{label}: ngspice failed ({found.group(0) if found else 'exit ' + str(done.returncode)}); see {folder / label}.log")
-    values = {}
+    printed = []
     for line in log.splitlines():
         match = VALUE.match(line)
         if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return values
+            printed.append((match.group(1).lower(), float(match.group(2))))
+    return printed
