@@ -44,15 +44,6 @@ def choose_code(measured_us, nominal_us=NOMINAL_US[TRIM_RANGE]):
     return min(max(code, 0), TRIM_CODES - 1)
 
 
-def sweep(head, rng, trim, label, vdd, step):
-    """One gm sweep: (mean gmT in uA/V, flatness in %) over 0.05 V to VDD-0.05 V."""
-    _, folder = spicerun.run("gm.sp", {"rng": rng, "trim": trim, "cmstep": step}, head, label)
-    cm, gm_n, gm_p, gmt = gmx.transconductances(gmx.read_table(folder / "gm.dat"))
-    (folder / "gm.dat").rename(folder / f"{label}.dat")
-    low, high = 0.05, vdd - 0.05
-    return gmx.mean_gmt(cm, gmt, low, high) * 1e6, gmx.deviation_pct(cm, gmt, low, high)
-
-
 def repeated(text, runs, after=None):
     """The gm deck with its sweep block once for each table of runs, after alterparam and reset.
 
@@ -115,11 +106,6 @@ def test_reading_us(head, label="trim_reading"):
     (folder / "gm.dat").rename(folder / f"{label}.dat")
     cm = gmx.transconductances(table)[0]
     return gmx.mean_gmt(cm, gmx.output_gm(table), 0.05, TRIM_VDD - 0.05) * 1e6
-
-
-def mean_gmt_us(head, rng, trim, label, vdd):
-    """Mean gmT over common mode from one coarse gm sweep, in uA/V."""
-    return sweep(head, rng, trim, label, vdd, MEAN_STEP)[0]
 
 
 def trim(head):
