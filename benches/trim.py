@@ -24,6 +24,9 @@ TRIM_VDD = 1.8
 MEAN_STEP = 0.17
 FLAT_STEP = 0.08
 
+# the tester's reading: the gm sweep in test mode at 150 uA/V and code 8
+READING = {"rng": TRIM_RANGE, "trim": TRIM_CENTRE, "cmstep": MEAN_STEP, "test": 1}
+
 # the tester's reading at OUT over gmT at the drains, characterised by make test-target
 TARGET_FILE = Path(__file__).resolve().parent / "test_target.toml"
 
@@ -48,7 +51,8 @@ def repeated(text, runs, after=None):
     """The gm deck with its sweep block once for each table of runs, after alterparam and reset.
 
     after maps a table's name to control lines run once that table is written; a value of runs may
-    name a control variable ("$trim_code") that such lines set.
+    name a control variable ("$trim_code") that such lines set. A temp entry is set by option after the
+    reset, since .temp is no parameter and each reset restores the header's.
     """
     if ".control\n" not in text or ".endc" not in text:
         raise ValueError("gm deck: no control section")
@@ -63,8 +67,9 @@ def repeated(text, runs, after=None):
         raise ValueError(f"gm deck: lines after {', '.join(sorted(unknown))}, which is not a sweep")
     blocks = []
     for name, params in runs.items():
-        settings = "\n".join(f"alterparam {key}={value}" for key, value in params.items())
-        blocks.append(f"{settings}\nreset\n{marker}{sweep.replace('wrdata gm.dat', f'wrdata {name}.dat')}")
+        settings = "".join(f"alterparam {key}={value}\n" for key, value in params.items() if key != "temp")
+        temperature = f"option temp={params['temp']}\n" if "temp" in params else ""
+        blocks.append(f"{settings}reset\n{temperature}{marker}{sweep.replace('wrdata gm.dat', f'wrdata {name}.dat')}")
         blocks.append((after or {}).get(name, ""))
     return text[:start] + setup + "".join(blocks) + text[end:]
 
@@ -80,6 +85,18 @@ def code_choice(target_us):
             f"if chosen_code > {last}\n  let chosen_code = {last}\nend\n"
             "print chosen_code\n"
             'set trim_code = "$&chosen_code"\n')
+
+
+def chosen(measured, values, target_us):
+    """(reading in uA/V, code) from the trim_reading table of sweeps, by choose_code; ngspice's code_choice
+    in the same run must have chosen that code."""
+    cm, _, output = measured["trim_reading"]
+    reading = gmx.mean_gmt(cm, output, 0.05, TRIM_VDD - 0.05) * 1e6
+    code = choose_code(reading, target_us)
+    if values.get("chosen_code") != code:
+        raise RuntimeError(f"ngspice chose code {values.get('chosen_code')} where the reading {reading:.6f} uA/V "
+                           f"gives {code}")
+    return reading, code
 
 
 def sweeps(head, runs, label, after=None):
@@ -100,8 +117,7 @@ def sweeps(head, runs, label, after=None):
 
 def test_reading_us(head, label="trim_reading"):
     """Mean transconductance read at OUT in test mode, OUT held at VDD/2: dIout/dVid in uA/V."""
-    params = {"rng": TRIM_RANGE, "trim": TRIM_CENTRE, "cmstep": MEAN_STEP, "test": 1}
-    _, folder = spicerun.run("gm.sp", params, head, label)
+    _, folder = spicerun.run("gm.sp", READING, head, label)
     table = gmx.read_table(folder / "gm.dat")
     (folder / "gm.dat").rename(folder / f"{label}.dat")
     cm = gmx.transconductances(table)[0]
@@ -124,17 +140,11 @@ def main():
     head = spicerun.header(temp=TRIM_TEMP, vdd=TRIM_VDD)
     low, high = 0.05, TRIM_VDD - 0.05
     target = NOMINAL_US[TRIM_RANGE] * reading_ratio()
-    runs = {"trim_reading": {"rng": TRIM_RANGE, "trim": TRIM_CENTRE, "cmstep": MEAN_STEP, "test": 1},
-            "trim_drains": {"rng": TRIM_RANGE, "trim": TRIM_CENTRE, "cmstep": MEAN_STEP, "test": 0}}
+    runs = {"trim_reading": READING, "trim_drains": {**READING, "test": 0}}
     runs.update({f"range{rng}": {"rng": rng, "trim": "$trim_code", "cmstep": FLAT_STEP, "test": 0}
                  for rng in NOMINAL_US})
     measured, values = sweeps(head, runs, "trim_sweeps", after={"trim_reading": code_choice(target)})
-    cm, _, output = measured["trim_reading"]
-    reading = gmx.mean_gmt(cm, output, low, high) * 1e6
-    code = choose_code(reading, target)
-    if values.get("chosen_code") != code:
-        raise RuntimeError(f"trim_sweeps: ngspice chose code {values.get('chosen_code')} where the reading "
-                           f"{reading:.6f} uA/V gives {code}")
+    reading, code = chosen(measured, values, target)
     print(f"reading_us = {reading:.4f}")
     print(f"trim_code = {code}")
     cm, gmt, _ = measured["trim_drains"]

@@ -92,3 +92,12 @@ def test_code_choice_in_ngspice_is_choose_code():
         done = subprocess.run([ngspice, "-b", "choice.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
     chosen = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.startswith("chosen_code")]
     assert chosen == [trim.choose_code(reading, target) for reading in readings]
+
+
+def test_a_temperature_is_set_after_its_reset():
+    text = (Path(trim.__file__).parent / "gm.sp").read_text()
+    deck = trim.repeated(text, {"cold": {"rng": 0, "temp": -20}, "room": {"rng": 1}})
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    assert "alterparam temp" not in control and control.count("option temp") == 1
+    assert control.index("alterparam rng=0\nreset\noption temp=-20\n") < control.index("wrdata cold.dat")
+    assert control.index("wrdata cold.dat") < control.index("alterparam rng=1\nreset\n* sweep")
