@@ -92,7 +92,8 @@ sensitivity: rtl extracted
 test-target: rtl extracted
 	$(PYTHON) benches/test_target.py --run $(BUILD)/test_target
 
-# doc/datasheet.md and its plots from a finished sign-off run, named in the datasheet
+# doc/datasheet.md and its plots, README.md's results and the design review's figure column from a
+# finished sign-off run, named in each (doc/datasheet.py --tables-only rewrites the last two alone)
 RUN ?= $(BUILD)/signoff/bulrail
 datasheet:
 	@test -n "$(NAME)" || { echo 'make: datasheet needs NAME, the run'"'"'s name, for example NAME="clean-clone run of commit abc1234, 27 min 10 s"' >&2; exit 1; }

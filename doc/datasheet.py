@@ -7,6 +7,7 @@ import json
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -24,14 +25,25 @@ README = ROOT / "README.md"
 TARGET = ROOT / "benches" / "test_target.toml"
 PENDING_PREFIX = "bulrail:spec:"
 
+FIGURES = ROOT / "doc" / "design_review_figures.toml"
+REVIEW = ROOT / "doc" / "design_review.rst"
+
 TYPICAL = "tt"
 EXTREMES = ("ss_cold_reslow", "ff_hot_reshigh")
 RANGE_CODES = {0: 100, 1: 150, 2: 200}
-TRIM_LIMIT_PCT = 5.0
-FLAT_LIMIT_PCT = 8.0
+FLAT_ROW = "gmt_flat"  # the gm plot's limit lines
+TRIM_ROW = "trim_err"  # the trim plot's
+DRIFT_ROW = "review_r5_trimmed_drift"
+SETTLING_ROW = "review_r12_settling"  # the settling plot's
 BODE_ROW = "ugf"  # its common modes are the Bode plot's
 BODE_RANGE = 1  # 150 uA/V, the ugf row's range code
 BODE_COLUMNS = ["frequency", "loop_db", "loop_deg"]
+
+SPREAD_COLUMNS = ["cm_v", "ugf_mhz", "pm_deg", "bw_mhz", "settle_ns"]
+SPREAD_CMS = ("0.1", "0.3", "vdd/2", "vdd-0.3", "vdd-0.1")  # the spread bench's rows, in order
+SPREAD_KEYS = ("trim_code", "ugf_spread_pct", "bw_spread_pct", "settle_ns")
+CM_TOLERANCE_V = 1e-3
+LEAVES = ("pairs", "comparator", "rref")  # drawn leaves, each signed off by signoff/<leaf>.toml beside the run
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TRIM_KEYS = ("untrimmed_pct", "trim_code", "trimmed_100_pct", "trimmed_150_pct", "trimmed_200_pct")
@@ -75,6 +87,7 @@ TITLES = {
     "review_f7_cascode_current": "fold cascode current at the ends",
     "review_f8_second_stage": "second-stage gain at OUT 0.1 V and VDD-0.1 V",
     "review_r8_settling": "0.1 % settling of a 10 mV step",
+    "review_r12_settling": "0.1 % settling of a 10 mV step at five common modes",
     "review_r8_slew_up": "rising slew rate",
     "review_r8_slew_down": "falling slew rate",
     "review_r6_noise": "input noise at 10 kHz at the common-mode ends",
@@ -279,6 +292,89 @@ def bode_corners(folder):
     return (TYPICAL,) + tuple(held)
 
 
+def cm_volts(cm, vdd):
+    """A common mode of a row's at, in volts at one supply: vdd/2, vdd-0.1, 0.3."""
+    text = cm.replace(" ", "")
+    if text == "vdd/2":
+        return vdd / 2
+    if text.startswith("vdd-"):
+        return vdd - float(text[4:])
+    return float(text)
+
+
+def read_spread_table(path, vdd):
+    """A spread bench table at one corner: five rows of cm_v, ugf_mhz, pm_deg, bw_mhz, settle_ns."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: no such file (the spread bench of this run kept no table at this corner)")
+    lines = path.read_text().splitlines()
+    header = lines[0].split() if lines else []
+    if header != SPREAD_COLUMNS:
+        raise DataError(f"{path}: header is {' '.join(header) or 'empty'}, not {' '.join(SPREAD_COLUMNS)}")
+
+    # parse every row
+    points = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(SPREAD_COLUMNS):
+            raise DataError(f"{path}:{number}: {len(fields)} fields, the header has {len(SPREAD_COLUMNS)}")
+        try:
+            point = [float(field) for field in fields]
+        except ValueError:
+            raise DataError(f"{path}:{number}: {line.strip()!r} is not {len(SPREAD_COLUMNS)} numbers") from None
+        if not all(math.isfinite(value) for value in point):
+            raise DataError(f"{path}:{number}: {line.strip()!r} is not finite")
+        if min(point[1], point[3], point[4]) <= 0:
+            raise DataError(f"{path}:{number}: UGF, bandwidth and settling must be positive")
+        points.append(point)
+
+    # the five common modes, in order, at this corner's supply
+    if len(points) != len(SPREAD_CMS):
+        raise DataError(f"{path}: {len(points)} rows, {len(SPREAD_CMS)} expected (common modes "
+                        f"{', '.join(cm_text(cm) for cm in SPREAD_CMS)})")
+    for point, cm in zip(points, SPREAD_CMS):
+        expected = cm_volts(cm, vdd)
+        if abs(point[0] - expected) > CM_TOLERANCE_V:
+            raise DataError(f"{path}: common mode {point[0]:g} V where {cm_text(cm)} = {expected:g} V at "
+                            f"VDD {vdd:g} V is expected")
+    return np.array(points)
+
+
+def read_spread(folder, corner_specs):
+    """The spread bench at every corner: corner -> {"table": 5 x 5 array, "figures": its printed figures}."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DataError(f"{folder}: no such folder: this run has no spread bench, whose tables the datasheet's "
+                        "settling plot and table need (run a sign-off whose configuration has the spread bench)")
+    spread = {}
+    for corner, spec in corner_specs.items():
+        table = read_spread_table(folder / corner / "spread.dat", float(spec["vdd"]))
+        figures = single_figures(folder / corner / "command.log", SPREAD_KEYS)
+        largest = float(np.max(table[:, 4]))
+        if abs(figures["settle_ns"] - largest) > max(0.5, 1e-3 * largest):
+            raise DataError(f"{folder / corner}: command.log prints settle_ns = {figures['settle_ns']:g}, its "
+                            f"table's largest settling is {largest:g} ns")
+        spread[corner] = {"table": table, "figures": figures}
+    return spread
+
+
+def shown(path):
+    """A path as the project names it: relative to its root where it lies inside."""
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def row_spec(rows, name, side):
+    """The row named, which must have a min or max (side); the limits are never held here."""
+    spec = next((spec for spec in rows if spec["name"] == name), None)
+    if spec is None or side not in spec:
+        raise DataError(f"{shown(LIMITS)} and {shown(PROJECT)}: no row {name} with a {side}; the datasheet takes "
+                        "that limit from the row and invents none")
+    return spec
+
+
 def read_pending(path):
     """signoff/pending as key -> reason."""
     pending = {}
@@ -420,6 +516,11 @@ def with_unit(text, unit):
     return f"{text} {unit}" if unit else text
 
 
+def span_text(values, unit):
+    """The span of a list of figures: 1.62 to 1.98 V."""
+    return with_unit(f"{number(min(values))} to {number(max(values))}", unit)
+
+
 def trim_summary(trim):
     """Per corner: untrimmed mean and sigma, code span, worst trimmed error and where."""
     summary = {}
@@ -456,7 +557,7 @@ def corner_colours(corners):
     return dict(zip(corners, ("black", "tab:blue", "tab:red", "tab:cyan", "tab:orange", "tab:green")))
 
 
-def plot_gm(curves, corners, name):
+def plot_gm(curves, corners, flat_limit, name):
     """gmT over common mode and its deviation from its own mean, each corner and range code."""
     import matplotlib.pyplot as plt
 
@@ -467,7 +568,7 @@ def plot_gm(curves, corners, name):
         mean = np.mean(gmt)
         top.plot(cm, gmt, styles[rng], color=colours[corner], linewidth=1.2)
         bottom.plot(cm, (gmt / mean - 1) * 100, styles[rng], color=colours[corner], linewidth=1.2)
-    for limit in (-FLAT_LIMIT_PCT, FLAT_LIMIT_PCT):
+    for limit in (-flat_limit, flat_limit):
         bottom.axhline(limit, color="grey", linewidth=0.8)
 
     # legend by corner colour and range line style
@@ -524,7 +625,7 @@ def plot_bode(curves, corners, margin, name):
     return data
 
 
-def plot_trim(trim, corners, name):
+def plot_trim(trim, corners, trim_limit, name):
     """Untrimmed error at 150 uA/V and trimmed error at every range code, each mismatch sample."""
     import matplotlib.pyplot as plt
 
@@ -541,7 +642,7 @@ def plot_trim(trim, corners, name):
                        color=colours[corner], markersize=3, markerfacecolor="none")
     for nominal, marker in markers.items():
         right.plot([], [], marker, color="grey", markerfacecolor="none", label=f"{nominal} uA/V")
-    for limit in (-TRIM_LIMIT_PCT, TRIM_LIMIT_PCT):
+    for limit in (-trim_limit, trim_limit):
         right.axhline(limit, color="grey", linewidth=0.8)
     right.legend(fontsize=8, loc="upper right")
     left.set_title("untrimmed, 150 uA/V", fontsize=10)
@@ -553,6 +654,31 @@ def plot_trim(trim, corners, name):
     figure.text(0.01, 0.005, name, fontsize=7, color="grey")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     data = png(figure, name, "bulrail gmT error before and after trim")
+    plt.close(figure)
+    return data
+
+
+def plot_settling(spread, corners, limit, name):
+    """0.1 % settling over common mode at each corner, with the settling row's limit."""
+    import matplotlib.pyplot as plt
+
+    colours = corner_colours(corners)
+    figure, axes = plt.subplots(figsize=(7, 3.8))
+    for corner in corners:
+        table = spread[corner]["table"]
+        axes.plot(table[:, 0], table[:, 4], "o-", color=colours[corner], linewidth=1.2, markersize=4, label=corner)
+    axes.axhline(limit, color="grey", linewidth=0.8)
+    axes.text(0.5, limit, f"{SETTLING_ROW}, {number(limit)} ns", fontsize=7, color="grey", va="bottom",
+              ha="center", transform=axes.get_yaxis_transform())
+    axes.set_ylim(bottom=0, top=max(limit, max(float(np.max(spread[c]["table"][:, 4])) for c in corners)) * 1.15)
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    axes.set_xlabel("common mode (V)")
+    axes.set_ylabel("0.1 % settling (ns)")
+    axes.set_title("follower 0.1 % settling against common mode", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    figure.text(0.01, 0.005, name, fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    data = png(figure, name, "bulrail settling against common mode")
     plt.close(figure)
     return data
 
@@ -634,8 +760,8 @@ def write_sheet(context):
         "",
     ]
     out += table(["condition", "value"], [
-        ["supply VDD - VSS", "1.62 to 1.98 V"],
-        ["temperature", "-20 to 85 C"],
+        ["supply VDD - VSS", span_text([spec["vdd"] for spec in context["corner_specs"].values()], "V")],
+        ["temperature", span_text([spec["temp"] for spec in context["corner_specs"].values()], "C")],
         ["bias current into IBIAS", "10 uA"],
         ["load on OUT", "10 pF parallel 50 kOhm"],
         ["input common mode", "0 V to VDD"],
@@ -705,7 +831,8 @@ def write_sheet(context):
     out += ["## Trimmed drift from -20 to 85 C", "",
             f"The drift bench of the {name} trims the nominal part of each corner at 27 C and 1.8 V, holds "
             "the code and reads mean gmT against its nominal at both ends of the temperature range, at 1.8 V. "
-            "The design review's limit is 5 %.", ""]
+            f"The design review's limit is {with_unit(number(context['drift_limit']), '%')} "
+            f"(row {DRIFT_ROW}).", ""]
     drift_rows = []
     for corner, figures in context["drift"].items():
         cells = [corner, str(int(figures["trim_code"]))]
@@ -737,18 +864,420 @@ def write_sheet(context):
     out += ["## Typical curves", "",
             f"gmT over common mode from the gm bench of the {name}, at trim code 8 before any trim, at tt and at "
             "the two crossed corners. The lower panel is the deviation from each curve's own mean, against "
-            "the specification's 8 %.", "",
+            f"the specification's {with_unit(number(context['flat_limit']), '%')} (row {FLAT_ROW}).", "",
             "![gmT over common mode at the three range codes](datasheet_gmt.png)", "",
             f"The follower's loop gain and phase from the follower bench of the {name}, at 150 uA/V after the "
             f"trim, into 10 pF parallel 50 kOhm, at common modes {context['bode_cms']}, at tt and the two "
             "crossed corners; the grey lines mark 0 dB and the phase of the specification's least margin.", "",
             "![Follower loop gain and phase at three common modes](datasheet_bode.png)", ""]
 
+    # settling and bandwidth over common mode
+    settling = context["settling_spec"]
+    out += ["## Bandwidth and settling over common mode", "",
+            f"The spread bench of the {name} runs the trimmed follower at common modes "
+            f"{join_words(cm_text(cm) for cm in SPREAD_CMS)} at each corner. Row {SETTLING_ROW} of the design "
+            f"review holds the largest 0.1 % settling to {with_unit(number(settling['max']), settling.get('unit', ''))} "
+            f"({settling.get('about', '')}).", ""]
+    out += table(["corner", "trim code", "UGF spread (%)", "bandwidth spread (%)", "largest settling (ns)"], [
+        [corner, str(int(item["figures"]["trim_code"])), number(item["figures"]["ugf_spread_pct"]),
+         number(item["figures"]["bw_spread_pct"]), number(item["figures"]["settle_ns"])]
+        for corner, item in context["spread"].items()
+    ])
+    out += ["", "At each common mode:", ""]
+    out += table(["corner", "common mode", "cm (V)", "UGF (MHz)", "phase margin (deg)", "closed-loop bandwidth (MHz)",
+                  "0.1 % settling (ns)"], [
+        [corner, cm_text(cm)] + [number(value) for value in point]
+        for corner, item in context["spread"].items() for cm, point in zip(SPREAD_CMS, item["table"])
+    ])
+    out += ["", "![0.1 % settling against common mode at the five corners](datasheet_settling.png)", ""]
+
     # layout
     out += ["## Layout", "",
             "The drawn core holds the input pairs with their replicas, the comparator and the Rref strings.", "",
             "![The drawn core: pairs, comparator and rref](core_layout.png)", ""]
     return "\n".join(out)
+
+
+# --- the README's results and the design review's figures ---
+
+NUMBER_WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight"}
+AT_PAIR = re.compile(r"(\s*)\b(\w+)=([^\s,;]+)")
+PLACEHOLDER = re.compile(r"\{([\w/]+)(?::(\w+))?\}")
+FIELDS = ("value", "where", "limit", "status", "span", "count", "outside", "runs")
+# a figure with its unit in a template's literal text: typed, so the template must say so
+MEASURED = re.compile(r"\d\s*(?:%|uVrms|nV/rtHz|V/us|mV|uV|ns|us|ms|MHz|kHz|Hz|deg|mA|uA|nA|kOhm|Ohm|pF|fF)(?![\w/])")
+README_BLOCKS = ("results-run", "results-rows", "results-review")
+REVIEW_BLOCKS = ("review-run", "review-table")
+REVIEW_COLUMNS = 6  # case, failing case, severity, fix, test or run, figure now
+
+
+def short(value):
+    """A figure to three significant digits, as prose quotes it; whole from 100 up."""
+    if value == 0:
+        return "0"
+    if abs(value) >= 100:
+        return f"{value:.0f}"
+    return f"{value:.3g}"
+
+
+def plain_where(spec, where):
+    """A where of values.csv as prose says it: conditions fixed by the row dropped, rng as gmT, cm as a voltage."""
+    if spec.get("reason", "").startswith("logic"):
+        return "one run (logic)"
+    fixed = {key for key, value in spec.get("at", {}).items() if not isinstance(value, list)}
+
+    def swap(match):
+        space, key, value = match.groups()
+        if key in fixed:
+            return ""
+        if key == "rng" and value.isdigit():
+            return f"{space}{RANGE_CODES.get(int(value), value)} uA/V"
+        if key == "cm":
+            return space + cm_text(value)
+        if key in ("temp", "vdd"):
+            return f"{space}{value} {'C' if key == 'temp' else 'V'}"
+        return match.group(0)
+
+    return AT_PAIR.sub(swap, where).strip()
+
+
+def judged(spec, summary, item):
+    """A row's status from the run's verdict: met, missed, missed and pending, or a stretch row's."""
+    if summary["count"] == 0:
+        return "not in this run"
+    if spec.get("stretch"):
+        return ("met" if summary["met"] else "missed") + ", stretch"
+    if item is None or item.get("status") not in ("pass", "fail"):
+        raise DataError(f"report.json: no verdict on row {spec['name']}, which has figures in values.csv")
+    passed = item["status"] == "pass"
+    if passed != summary["met"]:
+        raise DataError(f"row {spec['name']}: the run judged it {item['status']}, but against its limit "
+                        f"{limit_text(spec)} in the configuration now its worst figure "
+                        f"{number(summary['worst']['value'])} {'passes' if summary['met'] else 'fails'}; the "
+                        "limits changed after the run, so sign off again")
+    if passed:
+        return "met"
+    return "missed, pending" if "pending" in item else "missed"
+
+
+def row_figures(spec, records, item):
+    """What the README and the review quote of a row: its summary, status, readable where and count outside."""
+    summary = summarise(spec, records)
+    figures = {"spec": spec, "summary": summary, "status": judged(spec, summary, item)}
+    if summary["count"]:
+        values = [record["value"] for record in records if record["row"] == spec["name"]]
+        figures["outside"] = sum(1 for value in values
+                                 if ("max" in spec and value > spec["max"]) or ("min" in spec and value < spec["min"]))
+        figures["where"] = plain_where(spec, summary["worst"]["where"])
+    return figures
+
+
+def read_report(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: no such file (is the run complete?)")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DataError(f"{path}: not JSON ({error})") from None
+
+
+def report_items(report):
+    return {item["name"]: item for item in report.get("checks", {}).get("spec", {}).get("items", [])}
+
+
+class Quotes:
+    """A run's figures as the design review's templates quote them: {row}, {row:field}, {leaf/row}, {derived}."""
+
+    def __init__(self, run, corners, rows, records, items):
+        self.run = Path(run)
+        self.corners = corners
+        self.sets = {"": (PROJECT, rows, records, items)}
+
+    def figure_set(self, leaf):
+        """The configuration, rows, figures and verdicts of the bulrail run or of a leaf's run beside it."""
+        if leaf not in self.sets:
+            if leaf not in LEAVES:
+                raise DataError(f"{leaf}: not a drawn leaf ({', '.join(LEAVES)})")
+            config = ROOT / "signoff" / f"{leaf}.toml"
+            folder = self.run.parent / leaf
+            rows = tomllib.loads(config.read_text()).get("spec", [])
+            records = read_values(folder / "spec" / "values.csv")
+            self.sets[leaf] = (config, rows, records, report_items(read_report(folder / "report.json")))
+        return self.sets[leaf]
+
+    def figures(self, name):
+        leaf, _, row = name.rpartition("/")
+        config, rows, records, items = self.figure_set(leaf)
+        spec = next((spec for spec in rows if spec["name"] == row), None)
+        if spec is None:
+            raise DataError(f"{config}: no row {row}")
+        figures = row_figures(spec, records, items.get(row))
+        if not figures["summary"]["count"]:
+            raise DataError(f"row {name} has no figure in the run ({self.run.parent / (leaf or self.run.name)})")
+        return figures
+
+    def quote(self, name, field=None):
+        if name in DERIVED:
+            if field:
+                raise DataError(f"{{{name}:{field}}}: {name} takes no field")
+            return DERIVED[name](self)
+        figures = self.figures(name)
+        spec, summary = figures["spec"], figures["summary"]
+        unit = summary["unit"]
+        if field is None:
+            value = with_unit(short(summary["worst"]["value"]), unit)
+            return f"{value} at {figures['where']}" if figures["where"] else value
+        if field == "value":
+            return with_unit(short(summary["worst"]["value"]), unit)
+        if field == "where":
+            return figures["where"]
+        if field == "limit":
+            bounds = [spec[side] for side in ("min", "max") if side in spec]
+            return with_unit(" to ".join(short(bound) for bound in bounds), unit)
+        if field == "status":
+            return figures["status"]
+        if field == "span":
+            return with_unit(f"{short(summary['least'])} to {short(summary['greatest'])}", unit)
+        if field == "count":
+            return str(summary["count"])
+        if field == "outside":
+            return f"{figures['outside']} of {summary['count']}"
+        if field == "runs":
+            return str(summary["count"] * spec.get("samples", 1))
+        raise DataError(f"{{{name}:{field}}}: no field {field} ({', '.join(FIELDS)})")
+
+
+def span_short(values, unit):
+    return with_unit(f"{short(min(values))} to {short(max(values))}", unit)
+
+
+def untrimmed_sigma(quotes):
+    """The span over the corners of the untrimmed gmT error's sigma over the trim bench's samples."""
+    _, rows, _, _ = quotes.figure_set("")
+    samples = row_spec(rows, TRIM_ROW, "max").get("samples", 20)
+    summary = trim_summary(read_trim(quotes.run / "spec" / "trim", quotes.corners, samples))
+    return span_short([item["untrimmed_sigma"] for item in summary.values()], "%")
+
+
+def reading_error(quotes):
+    """The span of the test-mode reading's error against gmT at the drains over every trim sample."""
+    folder = quotes.run / "spec" / "trim"
+    errors = [single_figures(path / "command.log", ("reading_err_pct",))["reading_err_pct"]
+              for path in sorted(folder.iterdir()) if path.is_dir() and SAMPLE_FOLDER.match(path.name)]
+    if not errors:
+        raise DataError(f"{folder}: no trim samples")
+    if all(error < 0 for error in errors):
+        return span_short([-error for error in errors], "%") + " under"
+    if all(error > 0 for error in errors):
+        return span_short(errors, "%") + " over"
+    return span_short(errors, "%") + " against"
+
+
+def nominal_ratio_spread(quotes):
+    """The largest distance of a corner's nominal reading ratio from the tester's (benches/test_target.toml)."""
+    ratio = read_reading_ratio(TARGET)
+    corners = tomllib.loads(TARGET.read_text()).get("corners", {})
+    if set(corners) != set(quotes.corners):
+        raise DataError(f"{TARGET}: corners {', '.join(corners)}, not the specification's")
+    return with_unit(short(max(abs(value / ratio - 1) for value in corners.values()) * 100), "%")
+
+
+def leaf_checks(quotes):
+    """DRC and LVS of the drawn leaves from their runs beside this one."""
+    failing = []
+    for leaf in LEAVES:
+        checks = read_report(quotes.run.parent / leaf / "report.json").get("checks", {})
+        failing += [f"{check} of {leaf}" for check in ("drc", "lvs") if checks.get(check, {}).get("status") != "pass"]
+    return "DRC clean, LVS match" if not failing else "failing " + join_words(failing)
+
+
+DERIVED = {
+    "trim_untrimmed_sigma": untrimmed_sigma,
+    "trim_reading_err": reading_error,
+    "target_nominal_spread": nominal_ratio_spread,
+    "leaf_checks": leaf_checks,
+}
+
+
+def read_templates(path):
+    """The design review's figure templates: case -> {"figure": template, "typed": where its typed text is from}."""
+    path = Path(path)
+    try:
+        templates = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DataError(f"{path}: {error}") from None
+    for case, entry in templates.items():
+        if not isinstance(entry, dict) or not isinstance(entry.get("figure"), str) or set(entry) - {"figure", "typed"}:
+            raise DataError(f"{path}: [{case}] must hold figure and may hold typed, both text")
+        literal = PLACEHOLDER.sub("", entry["figure"])
+        if "{" in literal or "}" in literal:
+            raise DataError(f"{path}: [{case}] has a brace that is no {{row}} or {{row:field}}")
+        for match in PLACEHOLDER.finditer(entry["figure"]):
+            if match.group(2) and match.group(2) not in FIELDS:
+                raise DataError(f"{path}: [{case}] {match.group(0)}: no field {match.group(2)} ({', '.join(FIELDS)})")
+        typed = not PLACEHOLDER.search(entry["figure"]) or MEASURED.search(literal)
+        if typed and not entry.get("typed", "").strip():
+            raise DataError(f"{path}: [{case}] holds typed figures or no run figure at all, so it needs "
+                            "typed = \"...\" saying where they come from")
+    return templates
+
+
+def placeholders(templates):
+    """Every name that the templates quote."""
+    return sorted({match.group(1) for entry in templates.values() for match in PLACEHOLDER.finditer(entry["figure"])})
+
+
+def render(template, quotes):
+    return PLACEHOLDER.sub(lambda match: quotes.quote(match.group(1), match.group(2)), template)
+
+
+BLOCK_NOTE = "generated by doc/datasheet.py (make datasheet) from the run it names; edit the script, not this part"
+COLUMN_NOTE = ("its figure column is generated by doc/datasheet.py (make datasheet) from doc/design_review_figures.toml "
+               "and the run named above; edit those, not the column")
+
+
+def block_markers(key, style, note=BLOCK_NOTE):
+    if style == "md":
+        return f"<!-- begin {key}: {note} -->", f"<!-- end {key} -->"
+    return f".. begin {key}: {note}", f".. end {key}"
+
+
+def replace_block(text, key, make, style, path, note=BLOCK_NOTE):
+    """Text with the lines between a block's two markers replaced by make(old lines)."""
+    begin, end = block_markers(key, style, note)
+    lines = text.split("\n")
+    starts = [index for index, line in enumerate(lines) if line.startswith(begin.split(":")[0] + ":")]
+    ends = [index for index, line in enumerate(lines) if line.strip() == end]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise DataError(f"{path}: block {key} needs one line starting {begin.split(':')[0]}: and, after it, one "
+                        f"line {end}")
+    body = make(lines[starts[0] + 1:ends[0]])
+    return "\n".join(lines[:starts[0]] + [begin, ""] + body + [""] + lines[ends[0]:])
+
+
+def corner_words(spec):
+    """A corner as prose: ss, -20 C, 1.62 V, passives high."""
+    words = [spec["process"], f"{number(spec['temp'])} C", f"{number(spec['vdd'])} V"]
+    res, cap = spec.get("res"), spec.get("cap")
+    if res and res == cap:
+        words.append(f"passives {res}")
+    else:
+        words += [f"resistors {res}"] * bool(res) + [f"capacitors {cap}"] * bool(cap)
+    return ", ".join(words)
+
+
+def results_table(rows, records, items, origin):
+    body = []
+    for spec in rows:
+        if spec["origin"] != origin:
+            continue
+        figures = row_figures(spec, records, items.get(spec["name"]))
+        summary = figures["summary"]
+        worst_value = with_unit(short(summary["worst"]["value"]), summary["unit"]) if summary["count"] else ""
+        body.append([f"{describe(spec)} ({spec['name']})", with_unit(limit_text(spec), spec.get("unit", "")),
+                     worst_value, figures.get("where", ""), figures["status"]])
+    return table(["row", "limit", "worst", "where", "status"], body)
+
+
+def rewrite_readme(text, context, path):
+    """The README with its results blocks generated from the run."""
+    rows, records, items = context["rows"], context["records"], context["items"]
+    corners = context["corner_specs"]
+    run_sentence = (
+        f"The worst value over the {NUMBER_WORDS.get(len(corners), len(corners))} corners comes from the "
+        f"{context['name']}, whose verdict was SIGNOFF {context['report'].get('verdict', 'unknown')}; its table "
+        f"is build/signoff/{context['report'].get('name', 'bulrail')}/spec/table.md. The corners are "
+        + "; ".join(f"{corner} ({corner_words(spec)})" for corner, spec in corners.items()) + ".")
+    missed = [spec["name"] for spec in rows if spec["origin"] == "design review" and not spec.get("stretch")
+              and row_figures(spec, records, items.get(spec["name"]))["status"] == "missed"]
+    review_sentence = ("The design review's own rows (doc/design_review.rst), from the same run; the missed ones "
+                       "are on signoff/pending with their causes and attempts in the design failures document")
+    if missed:
+        review_sentence += f", except {join_words(missed)}, which the run failed on"
+    text = replace_block(text, "results-run", lambda old: wrap(run_sentence), "md", path)
+    text = replace_block(text, "results-rows", lambda old: results_table(rows, records, items, "specification"),
+                         "md", path)
+    return replace_block(text, "results-review", lambda old: wrap(review_sentence + ":") + [""] +
+                         results_table(rows, records, items, "design review"), "md", path)
+
+
+def rewrite_review_table(lines, cells, path):
+    """A list-table's lines with the last cell of each body row replaced: cells is case -> text."""
+    rows = []
+    for index, line in enumerate(lines):
+        match = re.match(r"^(\s*)\* - (.*)$", line)
+        if match:
+            rows.append({"indent": match.group(1), "case": match.group(2).strip(), "cells": [[index, index + 1]]})
+        elif rows and re.match(rf"^{rows[-1]['indent']}  - ", line):
+            rows[-1]["cells"].append([index, index + 1])
+        elif rows and line.strip() and len(line) - len(line.lstrip()) > len(rows[-1]["indent"]) + 2:
+            rows[-1]["cells"][-1][1] = index + 1
+    if not rows:
+        raise DataError(f"{path}: the review-table block holds no list-table rows")
+    body = rows[1:]  # the first is the header
+    cases = [row["case"] for row in body]
+    for row in body:
+        if len(row["cells"]) != REVIEW_COLUMNS:
+            raise DataError(f"{path}: row {row['case']} has {len(row['cells'])} cells, {REVIEW_COLUMNS} expected")
+    if sorted(cases) != sorted(cells) or len(set(cases)) != len(cases):
+        raise DataError(f"{path}: the table's cases ({', '.join(cases)}) are not those of the figure templates "
+                        f"({', '.join(cells)})")
+
+    # replace each last cell, from the bottom up
+    out = list(lines)
+    for row in reversed(body):
+        start, stop = row["cells"][-1]
+        out[start:stop] = [f"{row['indent']}  - {cells[row['case']]}"]
+    return out
+
+
+def rst_name(name):
+    """A run's name in reStructuredText: `literal` as ``literal``."""
+    return re.sub(r"(?<!`)`([^`]+)`(?!`)", r"``\1``", name)
+
+
+def rewrite_review(text, context, templates, path):
+    """The design review with its run sentence and its figure column generated from the run."""
+    quotes = context["quotes"]
+    cells = {case: render(entry["figure"], quotes) for case, entry in templates.items()}
+    sentence = (f"Figures come from the {rst_name(context['name'])}, its signoff/bulrail.toml part for the "
+                f"amplifier and signoff/{join_words(f'{leaf}.toml' for leaf in LEAVES)} for the drawn leaves.")
+    text = replace_block(text, "review-run", lambda old: wrap(sentence), "rst", path)
+    return replace_block(text, "review-table",
+                         lambda old: strip_blank(rewrite_review_table(old, cells, path)), "rst", path, COLUMN_NOTE)
+
+
+def wrap(paragraph, width=110):
+    """A generated paragraph as lines, never broken inside `code` or between a figure and its unit."""
+    keep = re.sub(r"`[^`]*`", lambda match: match.group(0).replace(" ", "\0"), paragraph)
+    keep = re.sub(r"(?<=\d) (?=[A-Za-z%])", "\0", keep)  # a figure and its unit
+    return [line.replace("\0", " ") for line in textwrap.wrap(keep, width, break_on_hyphens=False,
+                                                              break_long_words=False)]
+
+
+def strip_blank(lines):
+    while lines and not lines[0].strip():
+        lines = lines[1:]
+    while lines and not lines[-1].strip():
+        lines = lines[:-1]
+    return lines
+
+
+def build_tables(run, name, readme, review, figures):
+    """README.md's results and the design review's figures from a run, as path -> bytes."""
+    run = Path(run)
+    corners, rows, corner_specs = read_rows(LIMITS, PROJECT)
+    report = read_report(run / "report.json")
+    records = read_values(run / "spec" / "values.csv")
+    items = report_items(report)
+    templates = read_templates(figures)
+    context = {"name": name, "rows": rows, "records": records, "items": items, "report": report,
+               "corner_specs": corner_specs, "quotes": Quotes(run, corners, rows, records, items)}
+    readme_text = rewrite_readme(Path(readme).read_text(), context, readme)
+    review_text = rewrite_review(Path(review).read_text(), context, templates, review)
+    print(f"datasheet: README results and {len(templates)} design review figures from {run}", flush=True)
+    return {Path(readme): readme_text.encode(), Path(review): review_text.encode()}
 
 
 def bode_common_modes(rows):
@@ -762,10 +1291,7 @@ def bode_common_modes(rows):
 
 def least_margin(rows):
     """The pm row's least phase margin, in degrees."""
-    spec = next((spec for spec in rows if spec["name"] == "pm"), None)
-    if not spec or "min" not in spec:
-        raise DataError(f"{LIMITS}: row pm has no min")
-    return spec["min"]
+    return row_spec(rows, "pm", "min")["min"]
 
 
 def build_bode(run, name):
@@ -777,15 +1303,13 @@ def build_bode(run, name):
     return {"datasheet_bode.png": plot_bode(bode, corners, least_margin(rows), name)}
 
 
-def build(run, name):
-    """Read the run and return the datasheet's files as name -> bytes, before anything is written."""
+def build(run, name, readme=README, review=REVIEW, figures=FIGURES):
+    """Read the run and return the datasheet's files as name -> bytes and the README's and the design
+    review's new text as path -> bytes, before anything is written."""
     run = Path(run)
     spec_folder = run / "spec"
     corners, rows, corner_specs = read_rows(LIMITS, PROJECT)
-    report_path = run / "report.json"
-    if not report_path.is_file():
-        raise DataError(f"{report_path}: no such file (is the run complete?)")
-    report = json.loads(report_path.read_text())
+    report = read_report(run / "report.json")
 
     # every figure and row
     records = read_values(spec_folder / "values.csv")
@@ -795,8 +1319,15 @@ def build(run, name):
     for stray in sorted({record["row"] for record in records} - known):
         print(f"datasheet: note: row {stray} of values.csv is in no configuration; left out", file=sys.stderr)
 
+    # the limits drawn and quoted, each from its row
+    settling_spec = row_spec(rows, SETTLING_ROW, "max")
+    flat_limit = row_spec(rows, FLAT_ROW, "max")["max"]
+    trim_spec = row_spec(rows, TRIM_ROW, "max")
+
     # benches read directly
-    samples = next(spec.get("samples", 20) for spec in rows if spec["name"] == "trim_err")
+    spread = read_spread(spec_folder / "spread", corner_specs)
+    print(f"datasheet: {len(spread)} spread tables", flush=True)
+    samples = trim_spec.get("samples", 20)
     trim = read_trim(spec_folder / "trim", corners, samples)
     print(f"datasheet: {sum(len(items) for items in trim.values())} trim samples", flush=True)
     drift = read_drift(spec_folder / "drift", corners)
@@ -813,58 +1344,81 @@ def build(run, name):
     context = {
         "name": name,
         "verdict": report.get("verdict", "unknown"),
-        "pins": read_pins(README),
+        "pins": read_pins(readme),
         "reading_ratio": read_reading_ratio(TARGET),
         "corner_specs": corner_specs,
         "summaries": summaries,
         "pending": read_pending(PENDING),
-        "report_items": {item["name"]: item for item in report.get("checks", {}).get("spec", {}).get("items", [])},
+        "report_items": report_items(report),
         "extracted": read_extracted(run / "netlists"),
         "trim_summary": trim_summary(trim),
         "samples": samples,
         "drift": drift,
+        "drift_limit": row_spec(rows, DRIFT_ROW, "max")["max"],
+        "flat_limit": flat_limit,
         "budget": budget,
         "bode_cms": join_words(cm_text(cm) for cm in common_modes),
+        "spread": spread,
+        "settling_spec": settling_spec,
     }
-    return {
-        "datasheet_gmt.png": plot_gm(curves, corners, name),
+    files = {
+        "datasheet_gmt.png": plot_gm(curves, corners, flat_limit, name),
         "datasheet_bode.png": plot_bode(bode, corners, least_margin(rows), name),
-        "datasheet_trim.png": plot_trim(trim, corners, name),
+        "datasheet_trim.png": plot_trim(trim, corners, trim_spec["max"], name),
+        "datasheet_settling.png": plot_settling(spread, corners, settling_spec["max"], name),
         "datasheet.md": write_sheet(context).encode(),
     }
+    return files, build_tables(run, name, readme, review, figures)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="writes doc/datasheet.md and its plots from a sign-off run")
+    parser = argparse.ArgumentParser(
+        description="writes doc/datasheet.md and its plots, README.md's results and the design review's figure "
+                    "column from a sign-off run")
     parser.add_argument("--run", default="build/signoff/bulrail", help="the sign-off run folder")
     parser.add_argument("--name", required=True,
                         help='the run\'s name, for example "clean-clone run of commit abc1234, 27 min 10 s"')
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for datasheet.md and its plots")
-    parser.add_argument("--bode-only", action="store_true",
-                        help="write only datasheet_bode.png, from a run of the follower bench alone; "
-                             "tt must be in it, and each crossed corner that it holds is plotted")
+    parser.add_argument("--readme", default=str(README), help="the README whose results blocks are rewritten")
+    parser.add_argument("--review", default=str(REVIEW), help="the design review whose figures are rewritten")
+    parser.add_argument("--figures", default=str(FIGURES), help="the design review's figure templates")
+    only = parser.add_mutually_exclusive_group()
+    only.add_argument("--bode-only", action="store_true",
+                      help="write only datasheet_bode.png, from a run of the follower bench alone; "
+                           "tt must be in it, and each crossed corner that it holds is plotted")
+    only.add_argument("--tables-only", action="store_true",
+                      help="rewrite only README.md's results and the design review's figures, which need no "
+                           "spread bench; the datasheet is left as it is")
     arguments = parser.parse_args(argv)
     if not arguments.name.strip():
         parser.error("--name is empty")
+    name = arguments.name.strip()
 
     # plot without a display
-    try:
-        import matplotlib
-    except ImportError:
-        print("datasheet: needs matplotlib; run: python3 -m pip install matplotlib", file=sys.stderr)
-        return 1
-    matplotlib.use("Agg")
+    if not arguments.tables_only:
+        try:
+            import matplotlib
+        except ImportError:
+            print("datasheet: needs matplotlib; run: python3 -m pip install matplotlib", file=sys.stderr)
+            return 1
+        matplotlib.use("Agg")
 
     try:
-        make = build_bode if arguments.bode_only else build
-        files = make(arguments.run, arguments.name.strip())
+        if arguments.bode_only:
+            sheet, pages = build_bode(arguments.run, name), {}
+        elif arguments.tables_only:
+            sheet, pages = {}, build_tables(arguments.run, name, arguments.readme, arguments.review,
+                                            arguments.figures)
+        else:
+            sheet, pages = build(arguments.run, name, arguments.readme, arguments.review, arguments.figures)
     except DataError as error:
         print(f"datasheet: {error}; nothing written", file=sys.stderr)
         return 1
 
     # write only once everything was read
-    for filename, data in files.items():
-        path = Path(arguments.out) / filename
+    files = {Path(arguments.out) / filename: data for filename, data in sheet.items()}
+    files.update(pages)
+    for path, data in files.items():
         path.write_bytes(data)
         print(f"datasheet: wrote {path} ({len(data) // 1024} kB)", flush=True)
     return 0

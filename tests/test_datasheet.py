@@ -283,3 +283,314 @@ def test_reading_ratio_is_read_and_a_bad_file_fails(tmp_path):
             datasheet.read_reading_ratio(path)
     with pytest.raises(datasheet.DataError):
         datasheet.read_reading_ratio(tmp_path / "missing.toml")
+
+
+# limits, each from its row
+
+SPREAD_CORNERS = {"tt": {"vdd": 1.8}, "ff_hot_reshigh": {"vdd": 1.98}}
+SETTLING = """
+[[spec]]
+name = "review_r12_settling"
+figure = "spread.settle_ns"
+max = 450
+unit = "ns"
+about = "a settling row for the test"
+"""
+
+
+def project_with_settling(tmp_path):
+    """signoff/bulrail.toml with the settling row added, as the spread bench's change will add it."""
+    path = tmp_path / "bulrail.toml"
+    path.write_text(datasheet.PROJECT.read_text() + SETTLING)
+    return path
+
+
+def test_the_plot_limits_are_those_of_the_rows():
+    _, rows, _ = datasheet.read_rows(datasheet.LIMITS, datasheet.PROJECT)
+    assert datasheet.row_spec(rows, datasheet.FLAT_ROW, "max")["max"] == 8
+    assert datasheet.row_spec(rows, datasheet.TRIM_ROW, "max")["max"] == 5
+    assert datasheet.row_spec(rows, datasheet.DRIFT_ROW, "max")["max"] == 5
+    assert datasheet.least_margin(rows) == 55
+    changed = [dict(spec, max=7.5) if spec["name"] == "gmt_flat" else spec for spec in rows]
+    assert datasheet.row_spec(changed, "gmt_flat", "max")["max"] == 7.5
+
+
+def test_no_limit_is_invented_for_a_missing_row():
+    _, rows, _ = datasheet.read_rows(datasheet.LIMITS, datasheet.PROJECT)
+    with pytest.raises(datasheet.DataError, match="no row gmt_flat with a min"):
+        datasheet.row_spec(rows, "gmt_flat", "min")
+    without = [spec for spec in rows if spec["name"] != datasheet.SETTLING_ROW]
+    with pytest.raises(datasheet.DataError, match="review_r12_settling.*invents none"):
+        datasheet.row_spec(without, datasheet.SETTLING_ROW, "max")
+
+
+def test_the_settling_limit_is_read_from_the_project_rows(tmp_path):
+    _, rows, _ = datasheet.read_rows(datasheet.LIMITS, project_with_settling(tmp_path))
+    assert datasheet.row_spec(rows, datasheet.SETTLING_ROW, "max")["max"] == 450
+
+
+# spread bench tables
+
+def spread_copy(tmp_path):
+    folder = tmp_path / "spread"
+    shutil.copytree(CASES / "spread", folder)
+    return folder
+
+
+def test_spread_tables_are_read_per_corner():
+    spread = datasheet.read_spread(CASES / "spread", SPREAD_CORNERS)
+    assert list(spread) == ["tt", "ff_hot_reshigh"]
+    table = spread["ff_hot_reshigh"]["table"]
+    assert table.shape == (5, 5)
+    assert list(table[:, 0]) == pytest.approx([0.1, 0.3, 0.99, 1.68, 1.88])
+    assert table[4, 4] == pytest.approx(610)
+    assert spread["tt"]["figures"]["trim_code"] == 8
+    assert spread["tt"]["figures"]["ugf_spread_pct"] == pytest.approx(10.5)
+
+
+def test_common_modes_are_evaluated_at_the_corner_supply():
+    assert datasheet.cm_volts("vdd/2", 1.62) == pytest.approx(0.81)
+    assert datasheet.cm_volts("vdd-0.3", 1.98) == pytest.approx(1.68)
+    assert datasheet.cm_volts("0.1", 1.8) == pytest.approx(0.1)
+
+
+def test_a_run_without_spread_folders_fails_clearly():
+    with pytest.raises(datasheet.DataError, match="no spread bench"):
+        datasheet.read_spread(CASES / "no_spread", SPREAD_CORNERS)
+
+
+def test_a_missing_corner_fails(tmp_path):
+    folder = spread_copy(tmp_path)
+    shutil.rmtree(folder / "ff_hot_reshigh")
+    with pytest.raises(datasheet.DataError, match="no such file"):
+        datasheet.read_spread(folder, SPREAD_CORNERS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("cm_v ugf_mhz", "cm ugf_mhz"), "header"),
+    (("0.9000 2.8000", "0.9500 2.8000"), "common mode 0.95 V"),
+    (("2.7500 63.50", "2.7S00 63.50"), "not 5 numbers"),
+    (("2.7500 63.50", "nan 63.50"), "not finite"),
+    (("350.00", "-350.00"), "positive"),
+    (("1.7000 2.3000 65.00 3.0000 520.00\n", ""), "4 rows"),
+    (("1.7000 2.3000 65.00 3.0000 520.00", "1.7000 2.3000 65.00 3.0000"), "4 fields"),
+])
+def test_a_garbled_spread_table_fails(tmp_path, change, message):
+    folder = spread_copy(tmp_path)
+    path = folder / "tt" / "spread.dat"
+    path.write_text(path.read_text().replace(*change, 1))
+    with pytest.raises(datasheet.DataError, match=message):
+        datasheet.read_spread(folder, SPREAD_CORNERS)
+
+
+def test_a_log_that_disagrees_with_its_table_fails(tmp_path):
+    folder = spread_copy(tmp_path)
+    log = folder / "tt" / "command.log"
+    log.write_text(log.read_text().replace("settle_ns = 520.0000", "settle_ns = 480.0000"))
+    with pytest.raises(datasheet.DataError, match="largest settling is 520"):
+        datasheet.read_spread(folder, SPREAD_CORNERS)
+    log.write_text(log.read_text().replace("settle_ns = 480.0000\n", ""))
+    with pytest.raises(datasheet.DataError, match="settle_ns printed 0 times"):
+        datasheet.read_spread(folder, SPREAD_CORNERS)
+
+
+def test_the_settling_plot_is_made_from_the_tables():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    spread = datasheet.read_spread(CASES / "spread", SPREAD_CORNERS)
+    data = datasheet.plot_settling(spread, list(SPREAD_CORNERS), 450, "test run")
+    assert data.startswith(b"\x89PNG") and b"test run" in data
+    assert len(data) < 100_000
+
+
+def test_the_full_build_fails_without_the_settling_row_or_the_spread_bench(tmp_path, monkeypatch, capsys):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "values.csv", run / "spec" / "values.csv")
+    (run / "report.json").write_text('{"verdict": "OPEN"}')
+    out = tmp_path / "out"
+    out.mkdir()
+    arguments = ["--run", str(run), "--name", "test run", "--out", str(out), "--readme", str(tmp_path / "r.md"),
+                 "--review", str(tmp_path / "r.rst")]
+    assert datasheet.main(arguments) == 1
+    assert "no row review_r12_settling" in capsys.readouterr().err
+    monkeypatch.setattr(datasheet, "PROJECT", project_with_settling(tmp_path))
+    assert datasheet.main(arguments) == 1
+    assert "no spread bench" in capsys.readouterr().err
+    assert list(out.iterdir()) == []
+
+
+# the README's results and the design review's figures
+
+def fake_run(tmp_path, flip=None):
+    """A run folder of the case figures with a report whose verdicts agree with the limits; flip reverses one."""
+    run = tmp_path / "signoff" / "bulrail"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "values.csv", run / "spec" / "values.csv")
+    _, rows, _ = datasheet.read_rows(datasheet.LIMITS, datasheet.PROJECT)
+    records = datasheet.read_values(CASES / "values.csv")
+    items = []
+    for spec in rows:
+        summary = datasheet.summarise(spec, records)
+        if summary["count"] and not spec.get("stretch"):
+            passed = summary["met"] != (spec["name"] == flip)
+            items.append({"name": spec["name"], "status": "pass" if passed else "fail"})
+    for item in items:
+        if item["name"] == "model_agree" and item["status"] == "fail":
+            item["pending"] = "a reason"
+    report = {"name": "bulrail", "verdict": "OPEN", "checks": {"spec": {"items": items}}}
+    (run / "report.json").write_text(datasheet.json.dumps(report))
+    return run
+
+
+def tables(tmp_path, run, figures=CASES / "figures.toml"):
+    readme, review = tmp_path / "README.md", tmp_path / "review.rst"
+    shutil.copy(CASES / "readme.md", readme)
+    shutil.copy(CASES / "review.rst", review)
+    status = datasheet.main(["--tables-only", "--run", str(run), "--name", "run of `make test`", "--readme",
+                             str(readme), "--review", str(review), "--figures", str(figures)])
+    return status, readme, review
+
+
+def test_the_readme_results_are_generated_and_the_rest_kept(tmp_path):
+    status, readme, _ = tables(tmp_path, fake_run(tmp_path))
+    assert status == 0
+    text = readme.read_text()
+    for kept in ("Text before the results, kept as it is.", "Prose between the blocks, kept as it is.",
+                 "Text after the results, kept as it is."):
+        assert kept in text
+    assert "An old" not in text and "an old" not in text and "| old |" not in text
+    prose = " ".join(text.split())
+    assert "comes from the run of `make test`, whose verdict was SIGNOFF OPEN" in prose
+    assert "ss_cold (ss, -20 C, 1.62 V, passives high)" in prose
+    assert "| gmT flatness over 0.05 V to VDD-0.05 V, each range code (gmt_flat) | <= 8 % | 7.95 % | " \
+           "ff_hot_reshigh 100 uA/V | met |" in text
+    assert "| 2.06 MHz | ff_hot_reshigh VDD-0.1 V | met |" in text
+    assert "| 5.19 % | ss_cold | missed, pending |" in text
+    assert "| 112 nV/rtHz | ff_hot_reshigh | missed, stretch |" in text
+    assert "| decoder bench failures, 64 codes (decoder_bench) | <= 0 | 0 | one run (logic) | met |" in text
+    assert "(review_r2_fold_loss) | <= 2 % |  |  | not in this run |" in text
+    assert text.index("comes from the run") < text.index("Prose between") < text.index("(gmt_flat)")
+    assert text.index("(gmt_flat)") < text.index("(review_r2_fold_loss)") < text.index("Text after")
+
+
+def test_the_generated_text_does_not_change_when_made_again(tmp_path):
+    run = fake_run(tmp_path)
+    _, readme, review = tables(tmp_path, run)
+    first = readme.read_text(), review.read_text()
+    assert datasheet.main(["--tables-only", "--run", str(run), "--name", "run of `make test`", "--readme",
+                           str(readme), "--review", str(review), "--figures", str(CASES / "figures.toml")]) == 0
+    assert (readme.read_text(), review.read_text()) == first
+
+
+def test_the_review_figure_column_is_generated_and_the_other_columns_kept(tmp_path):
+    status, _, review = tables(tmp_path, fake_run(tmp_path))
+    assert status == 0
+    text = review.read_text()
+    assert "Figures come from the run of ``make test``, its signoff/bulrail.toml part" in " ".join(text.split())
+    assert "     - 7.95 % at ff_hot_reshigh 100 uA/V (met, limit 8 %); ugf 2.06 to 3.1 MHz\n" in text
+    assert "     - passes\n" in text
+    assert "     - a fix whose text runs\n       over two lines\n     - a test\n" in text
+    assert "old typed text" not in text and "an old figure" not in text
+    assert "Text after the table, kept as it is." in text and "Prose between the blocks, kept as it is." in text
+    assert text.count("   * - ") == 3
+
+
+def test_a_verdict_that_disagrees_with_the_limits_fails(tmp_path, capsys):
+    status, readme, _ = tables(tmp_path, fake_run(tmp_path, flip="gmt_flat"))
+    assert status == 1
+    assert "limits changed after the run" in capsys.readouterr().err
+    assert readme.read_text() == (CASES / "readme.md").read_text()
+
+
+def test_a_missing_marker_fails(tmp_path):
+    text = (CASES / "readme.md").read_text().replace("<!-- end results-rows -->\n", "")
+    with pytest.raises(datasheet.DataError, match="block results-rows"):
+        datasheet.replace_block(text, "results-rows", lambda old: [], "md", "README.md")
+
+
+def test_the_review_table_must_match_the_templates(tmp_path, capsys):
+    figures = tmp_path / "figures.toml"
+    figures.write_text((CASES / "figures.toml").read_text().replace("[A2]", "[A3]"))
+    status, _, review = tables(tmp_path, fake_run(tmp_path), figures)
+    assert status == 1
+    assert "not those of the figure templates" in capsys.readouterr().err
+    assert review.read_text() == (CASES / "review.rst").read_text()
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('figure = "12 ns at tt"', "needs typed"),
+    ('figure = "{gmt_flat}, 12 ns before"', "needs typed"),
+    ('figure = "{gmt_flat:worst}"', "no field worst"),
+    ('figure = "{gmt_flat"', "brace"),
+    ('text = "{gmt_flat}"', "must hold figure"),
+])
+def test_a_bad_template_fails(tmp_path, entry, message):
+    path = tmp_path / "figures.toml"
+    path.write_text(f"[A1]\n{entry}\n")
+    with pytest.raises(datasheet.DataError, match=message):
+        datasheet.read_templates(path)
+
+
+def test_the_project_templates_quote_rows_that_exist_and_match_the_review_table():
+    templates = datasheet.read_templates(datasheet.FIGURES)
+    _, rows, _ = datasheet.read_rows(datasheet.LIMITS, datasheet.PROJECT)
+    names = {spec["name"] for spec in rows} | set(datasheet.DERIVED)
+    for leaf in datasheet.LEAVES:
+        config = datasheet.tomllib.loads((datasheet.ROOT / "signoff" / f"{leaf}.toml").read_text())
+        names |= {f"{leaf}/{spec['name']}" for spec in config.get("spec", [])}
+    assert set(datasheet.placeholders(templates)) <= names
+    assert templates["F5"].get("typed")
+
+    # the committed review table has the templates' cases, in blocks the generator finds
+    text = datasheet.REVIEW.read_text()
+    cells = {case: "x" for case in templates}
+    datasheet.replace_block(text, "review-run", lambda old: old, "rst", datasheet.REVIEW)
+    datasheet.replace_block(text, "review-table", lambda old: datasheet.rewrite_review_table(old, cells, "review"),
+                            "rst", datasheet.REVIEW, datasheet.COLUMN_NOTE)
+    readme = datasheet.README.read_text()
+    for key in datasheet.README_BLOCKS:
+        datasheet.replace_block(readme, key, lambda old: old, "md", datasheet.README)
+
+
+def test_a_leaf_row_and_the_derived_figures_are_quoted(tmp_path):
+    run = fake_run(tmp_path)
+    leaf = run.parent / "pairs"
+    (leaf / "spec").mkdir(parents=True)
+    (leaf / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                              "pairs_offset,\"ss_cold, sigma of 30 samples\",0.34883,mV,layout\n"
+                                              "pairs_offset,\"tt, sigma of 30 samples\",0.3,mV,layout\n")
+    (leaf / "report.json").write_text('{"checks": {"spec": {"items": [{"name": "pairs_offset", "status": "pass"}]}}}')
+    corners, rows, _ = datasheet.read_rows(datasheet.LIMITS, datasheet.PROJECT)
+    records = datasheet.read_values(run / "spec" / "values.csv")
+    items = datasheet.report_items(datasheet.read_report(run / "report.json"))
+    quotes = datasheet.Quotes(run, corners, rows, records, items)
+    assert quotes.quote("pairs/pairs_offset") == "0.349 mV at ss_cold, sigma of 30 samples"
+    assert quotes.quote("pairs/pairs_offset", "limit") == "0.5 mV"
+    assert quotes.quote("offset_sigma", "runs") == "60"
+    assert quotes.quote("gmt_flat", "outside") == "0 of 4"
+    assert quotes.quote("ugf", "where") == "ff_hot_reshigh VDD-0.1 V"
+    with pytest.raises(datasheet.DataError, match="no figure in the run"):
+        quotes.quote("idd")
+    with pytest.raises(datasheet.DataError, match="no such file"):
+        quotes.quote("comparator/comparator_offset")
+    with pytest.raises(datasheet.DataError, match="no row"):
+        quotes.quote("no_such_row")
+
+
+def test_where_reads_as_prose():
+    trim = {"name": "trim_err", "at": {"temp": 27, "vdd": 1.8}}
+    assert datasheet.plain_where(trim, "ss_cold_reslow temp=27 vdd=1.8 sample 14") == "ss_cold_reslow sample 14"
+    assert datasheet.plain_where({"at": {"rng": [0, 1, 2]}}, "ff_hot_reshigh rng=0") == "ff_hot_reshigh 100 uA/V"
+    assert datasheet.plain_where({}, "ss_cold cm=0.05, sigma of 30 samples") == "ss_cold 0.05 V, sigma of 30 samples"
+    assert datasheet.plain_where({}, "tt cm=vdd/2") == "tt VDD/2"
+    assert datasheet.plain_where({"reason": "logic: run once"}, "tt") == "one run (logic)"
+
+
+def test_prose_figures_have_three_digits():
+    assert datasheet.short(7.16839) == "7.17"
+    assert datasheet.short(1006.725) == "1007"
+    assert datasheet.short(0.00046851) == "0.000469"
+    assert datasheet.short(0.0) == "0"
+    assert datasheet.rst_name("run of `bash .ci/run`") == "run of ``bash .ci/run``"
