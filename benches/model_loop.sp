@@ -37,13 +37,13 @@ VB B 0 {va}
 XSUM O1 O2 VDD VDD VBN VBP BSUM REN0 REN1 VDD 0 comp_sum
 ICTL VDD VBN {ictl1}
 
-* signal path and bias, test mode off (TESTH low, TESTB high)
+* signal path and bias, test mode off and bias present (TESTH and CUTH low, TESTB and CUTB high)
 XFOLD DN1 DN2 DP1 DP2 GP GN BFOLD 0 VDD VDD 0 fold
 XCLASSAB GP GN BAB VDD 0 classab
-XOUTPUT GP GN OUT 0 VDD VDD 0 output
+XOUTPUT GP GN OUT 0 VDD 0 VDD VDD 0 output
 XBIAS IBIAS BFOLDB BAB VDD 0 bias
 VFOLD BFOLDB BFOLD 0
-XIB BSUM BDYN BCOMP VDD 0 ib_ptat
+XIB BSUM BDYN BCOMP 0 VDD 0 ib_ptat
 VCOMP VDD BCOMP 0
 
 * load, and a servo into GP holding OUT at VDD/2 as in the gm bench

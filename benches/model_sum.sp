@@ -4,7 +4,7 @@
 
 * supply and the loop's own bias current
 VDD VDD 0 {vdd}
-XIB BSUM BDYN BCOMP VDD 0 ib_ptat
+XIB BSUM BDYN BCOMP 0 VDD 0 ib_ptat
 VDYN VDD BDYN 0
 VCOMP VDD BCOMP 0
 

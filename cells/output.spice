@@ -1,5 +1,5 @@
 * bulrail output stage
-.subckt output GP GN OUT TESTH TESTB VDD VSS
+.subckt output GP GN OUT TESTH TESTB CUTH CUTB VDD VSS
 
 * output PMOS: lvt, since a regular pfet (Vt near 1 V) leaves no room for the class-AB at 1.62 V
 * W/L 576, Vdsat 95 mV at tt (110 mV ff_hot) at Iq + 16 uA; L = 1 and no more width keep Vsg up,
@@ -23,12 +23,12 @@ XCMN COMPN GN sky130_fd_pr__cap_mim_m3_1 w=39.9 l=39.9
 * gate pass devices, open in test mode; GP sits 1 V or more above VSS and GN 0.8 V or more
 * below VDD, so one device each conducts; W/L 171 gives about 200 Ohm at 1 V of Vsg (by hand), a pole
 * near 250 MHz with MPOUT's gate
-XMPPASS GATEP TESTH GP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=10.4 pd=63 ps=73
-XMNPASS GATEN TESTB GN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21
+XMPPASS GATEP CUTH GP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=10.4 pd=63 ps=73
+XMNPASS GATEN CUTB GN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21
 
 * test mode: output devices held off, regular Vt for pA of leakage in normal operation
-XMPCUT GATEP TESTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNCUT GATEN TESTH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPCUT GATEP CUTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNCUT GATEN CUTH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * test mode: the fold's output branch to OUT, where a tester holds VDD/2; GP and GN meet there,
 * so the class-AB pair carries nothing; 5 um, since 1 um left GP 0.27 V from OUT at tt
