@@ -14,8 +14,8 @@ tools:
 	@for tool in $(TOOLS); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "make: missing tool '$$tool'; install it (see README)" >&2; exit 1; }; \
 	done
-	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || { echo "make: missing Python package numpy, pytest or klayout; run: $(PYTHON) -m pip install numpy pytest klayout" >&2; exit 1; }
-	@echo "tools: $(TOOLS), numpy, pytest, klayout found"
+	@$(PYTHON) -c "import numpy, pytest, klayout.db, matplotlib" 2>/dev/null || { echo "make: missing Python package numpy, pytest, klayout or matplotlib; run: $(PYTHON) -m pip install numpy pytest klayout matplotlib" >&2; exit 1; }
+	@echo "tools: $(TOOLS), numpy, pytest, klayout, matplotlib found"
 
 # decoder compiled for ngspice's d_cosim (Icarus)
 rtl: $(BUILD)/rref_decoder.vvp

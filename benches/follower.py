@@ -57,7 +57,7 @@ def loops(head, code, cm, label):
 
 def main():
     # trim at 27 C and 1.8 V on this part, as production does
-    measured, code = trim.trim(spicerun.header(temp=trim.TRIM_TEMP, vdd=trim.TRIM_VDD))
+    _, code = trim.trim(spicerun.header(temp=trim.TRIM_TEMP, vdd=trim.TRIM_VDD))
     print(f"trim_code = {code}")
 
     # follower loop gain at this corner and common mode, at every range code

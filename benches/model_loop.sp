@@ -40,7 +40,8 @@ ICTL VDD VBN {ictl1}
 * signal path and bias, test mode off and bias present (TESTH and CUTH low, TESTB and CUTB high)
 XFOLD DN1 DN2 DP1 DP2 GP GN BFOLD 0 VDD VDD 0 fold
 XCLASSAB GP GN BAB VDD 0 classab
-XOUTPUT GP GN OUT 0 VDD 0 VDD VDD 0 output
+XOUTPUT GP GN OUT DN1 DP1 0 VDD 0 VDD VDD 0 output
+XRET VBN VBP DN1 DN2 DP1 DP2 VDD 0 returns
 XBIAS IBIAS BFOLDB BAB VDD 0 bias
 VFOLD BFOLDB BFOLD 0
 XIB BSUM BDYN BCOMP 0 VDD 0 ib_ptat

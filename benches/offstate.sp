@@ -41,7 +41,7 @@ BHOLD OUT HOLD I = V(HOLDON)*(V(OUT) - V(HOLD))
 
 .control
 set num_threads=1
-* gear and 2 us steps at most, as the start-up bench (1 us there, for its reference copy)
+* gear and 2 us steps at most, as the start-up bench (1 us there)
 option method=gear
 save v(vdd) v(out) i(vdd) i(vib) i(vpin) v(xdut.offh) i(v.xdut.vpn1) i(v.xdut.vpn2) i(v.xdut.vpp1) i(v.xdut.vpp2)
 tran 0.1u 300u 0 2u

@@ -14,7 +14,7 @@ VPP2 PDP2 DP2 0
 * signal path
 XFOLD DN1 DN2 DP1 DP2 GP GN BFOLD TESTH TESTB VDD VSS fold
 XCLASSAB GP GN BAB VDD VSS classab
-XOUTPUT GP GN OUT TESTH TESTB CUTH CUTB VDD VSS output
+XOUTPUT GP GN OUT DN1 DP1 TESTH TESTB CUTH CUTB VDD VSS output
 
 * gm-control loop
 XSENSE DNS DPS SNR SPR DYN VDD VSS gm_sense
@@ -37,6 +37,9 @@ XIB BSUM BDYN BCOMP OFFH VDD VSS ib_ptat
 
 * off state without IBIAS: output devices cut, tails and loop bias held off
 XDET IBIAS TESTH VBN OFFH CUTH CUTB VDD VSS biasdet
+
+* pair currents returned to the folding nodes
+XRET VBN VBP DN1 DN2 DP1 DP2 VDD VSS returns
 
 * estimated wire loads, 2 fF per 10 um of route between blocks: the drawn leaves (pairs, comparator,
 * rref) bring their own wiring and well capacitance from extraction, but no top level is drawn, so the

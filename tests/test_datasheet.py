@@ -299,9 +299,13 @@ about = "a settling row for the test"
 
 
 def project_with_settling(tmp_path):
-    """signoff/bulrail.toml with the settling row added, as the spread bench's change will add it."""
+    """signoff/bulrail.toml with the settling row, which the project's configuration holds since the spread
+    bench landed; a copy with the row added otherwise."""
+    text = datasheet.PROJECT.read_text()
+    if f'name = "{datasheet.SETTLING_ROW}"' in text:
+        return datasheet.PROJECT
     path = tmp_path / "bulrail.toml"
-    path.write_text(datasheet.PROJECT.read_text() + SETTLING)
+    path.write_text(text + SETTLING)
     return path
 
 
@@ -404,7 +408,7 @@ def test_the_settling_plot_is_made_from_the_tables():
     assert len(data) < 100_000
 
 
-def test_the_full_build_fails_without_the_settling_row_or_the_spread_bench(tmp_path, monkeypatch, capsys):
+def test_the_full_build_fails_without_the_spread_bench(tmp_path, monkeypatch, capsys):
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     shutil.copy(CASES / "values.csv", run / "spec" / "values.csv")
@@ -414,7 +418,7 @@ def test_the_full_build_fails_without_the_settling_row_or_the_spread_bench(tmp_p
     arguments = ["--run", str(run), "--name", "test run", "--out", str(out), "--readme", str(tmp_path / "r.md"),
                  "--review", str(tmp_path / "r.rst")]
     assert datasheet.main(arguments) == 1
-    assert "no row review_r12_settling" in capsys.readouterr().err
+    assert "spec/spread: no such folder" in capsys.readouterr().err
     monkeypatch.setattr(datasheet, "PROJECT", project_with_settling(tmp_path))
     assert datasheet.main(arguments) == 1
     assert "no spread bench" in capsys.readouterr().err

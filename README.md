@@ -16,12 +16,14 @@ gmT = 4/Rref divided by tanh(x)/x, x = V_AB/(2 n Ut), which the reference string
 ```
  INP,INN -+-> pairs (MN01/02, MP01/02) --DN,DP--> fold --GP,GN--> classab / output --> OUT
           |     ^ tails (VBN, VBP)                  (0 V probes at DN1, DN2, DP1, DP2)
+          |       fold: the tails' currents returned from VBN, VBP; miller: OUT to DN1, DP1 (cascoded Miller)
           +-> sense replicas --> gm_sense --> converter replicas MN19/20, MP19/20 (A-B), dyn_bias
                                              comparator MP26..29 <-- comp_bias (Ib, PTAT dV), rref (C-D)
                                              comp_sum (dominant node P, clamp) --> VBN, VBP
  RNG, TRIM --> rtl/rref_decoder.sv (d_cosim in transient benches) --> SEL[47:0], REN[1:0] --> rref_taps
  IBIAS (10 uA in) --> bias --> fold, classab
- TEST --> testmode --> fold (level switches), output (gate pass and cut devices, GP and GN to OUT)
+ IBIAS --> biasdet (a bias unit against a weak pull-up) --> output (cut), tails (VBN), ib_ptat
+ TEST --> testmode --> fold (level switches), output (GP and GN to OUT); biasdet (cut)
  ib_ptat (n Ut ln 4 over a res_high_po) --> comp_sum, dyn_bias, comp_bias
 ```
 
@@ -32,7 +34,7 @@ gmT = 4/Rref divided by tanh(x)/x, x = V_AB/(2 n Ut), which the reference string
 | VDD, VSS | supply | 1.62 to 1.98 V, -20 to 85 C |
 | INP, INN | analog in | 0 V to VDD; INP is the non-inverting input |
 | OUT | analog out | 0.1 V to VDD-0.1 V into 10 pF parallel 50 kOhm |
-| IBIAS | analog in | 10 uA sourced into the pin, which sits about 0.75 V above VSS |
+| IBIAS | analog in | 10 uA (8 to 12 uA) sourced into the pin, which sits about 0.75 V above VSS; no current turns the amplifier off (OUT high-impedance, supply current leakage) |
 | RNG[1:0] | static | 00 = 100, 01 = 150, 10 = 200 uA/V; 11 decodes as 150 |
 | TRIM[3:0] | static | code k multiplies gmT by 1 + 0.025 (k - 8) |
 | TEST | static | low in use (a weak keeper holds an open pin low); high for the production trim: output devices off, the fold's output current to OUT |
@@ -48,6 +50,17 @@ reading_ratio, the mean ratio of that reading to gmT at the pairs' drains on nom
 corners. benches/test_target.toml holds the ratio; `make test-target` regenerates it. benches/trim.py is
 the procedure, and the trim bench prints the reading's error against gmT at the drains of every
 mismatch sample (trim.reading_err_pct).
+
+## Power-down
+
+Removing IBIAS turns bulrail off. A detector (cells/biasdet.spice) compares one unit of the bias mirror
+with a weak pull-up; below its trip level, about 0.85 to 3 uA of IBIAS over the five corners, it cuts the
+output devices through the test mode's gate pulls (MPOUT's gate to VDD, MNOUT's to VSS) and holds the
+input tails and the gm loop's bias currents off. OUT is then high-impedance, so several bulrail outputs
+may share one ADC input with only one of them biased, and the supply current is leakage. The amplifier
+turns on by itself when IBIAS returns, also when the reference comes up after the supply. The offstate
+bench judges it at the five corners (rows review_r13_idd_off, review_r13_out_leak,
+review_r13_late_bias_us and review_r13_detector; figures in the results below).
 
 ## Decoder codes
 
@@ -160,8 +173,8 @@ doc/core_layout.png is made by `python3 layout/plot.py` from `make layout`.
 
 You need the machine's sign-off tool `signoff` (a tool the project depends on, not part of it), ngspice 45
 with the kit's models under PDK_ROOT (sky130A), Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME (with
-its openroad and yosys), make, and Python 3 with numpy, scipy (the model), pytest and klayout (klayout.db
-draws the core); `make datasheet` also needs matplotlib.
+its openroad and yosys), make, and Python 3 with numpy, scipy (the model), pytest, klayout (klayout.db
+draws the core) and matplotlib (the datasheet's plots and their tests).
 Only a last line `SIGNOFF PASS` from signoff is signed off; `SIGNOFF OPEN` means every failure is on
 signoff/pending, which lists each row, part and fault not yet met or built, with its reason.
 
@@ -176,7 +189,7 @@ signoff/pending, which lists each row, part and fault not yet met or built, with
 | `make test-target` | the tester's reading ratio for the production trim: the gm bench in test mode and in normal operation at the five corners, 150 uA/V, 27 C, 1.8 V, into benches/test_target.toml (committed), run by hand after a change to the fold or the output stage |
 | `make gm-methods` | the gm bench's transient sweep against the small-signal method it replaced (benches/gm_ac.sp) at typical, every point of the three range codes, run by hand |
 | `make crossings` | the quickest benches at the supply, temperature and passive crossings beyond the locked corners, run by hand |
-| `make datasheet NAME="..."` | writes doc/datasheet.md and its plots from a finished sign-off run (RUN, default build/signoff/bulrail) and names that run in it; needs matplotlib; `python3 doc/datasheet.py --bode-only --run RUN --name ...` writes only doc/datasheet_bode.png, from a run of the follower bench alone |
+| `make datasheet NAME="..."` | writes doc/datasheet.md and its plots from a finished sign-off run (RUN, default build/signoff/bulrail), the README's results and the design review's figure column, and names that run in each; needs matplotlib; `python3 doc/datasheet.py --tables-only --run RUN --name ...` rewrites only the README's results and the review's figures; `--bode-only` writes only doc/datasheet_bode.png, from a run of the follower bench alone |
 
 `bash .ci/run` installs the packages it needs and calls `make test`.
 
