@@ -760,6 +760,14 @@ def write_sheet(context):
         "reading to gmT at the pairs' drains on nominal parts at the five corners (benches/test_target.toml, "
         "made by `make test-target`), and picks the code nearest to it.",
         "",
+        "Removing IBIAS turns the amplifier off: a detector compares one unit of the bias mirror with a weak "
+        "pull-up, and below its trip level it cuts the output devices as the test mode does and holds the "
+        "input tails and the gm loop's bias currents off. OUT is then high-impedance, so several outputs may "
+        "share one ADC input with one of them biased, and the supply current is leakage (rows "
+        "review_r13_idd_off and review_r13_out_leak below). The amplifier turns on by itself when IBIAS "
+        "returns, also after the supply (row review_r13_late_bias_us), and stays on from 8 to 12 uA of IBIAS "
+        "(row review_r13_detector).",
+        "",
     ]
     out += [
         "## Operating conditions",
@@ -768,7 +776,7 @@ def write_sheet(context):
     out += table(["condition", "value"], [
         ["supply VDD - VSS", span_text([spec["vdd"] for spec in context["corner_specs"].values()], "V")],
         ["temperature", span_text([spec["temp"] for spec in context["corner_specs"].values()], "C")],
-        ["bias current into IBIAS", "10 uA"],
+        ["bias current into IBIAS", "10 uA (8 to 12 uA); none for power-down"],
         ["load on OUT", "10 pF parallel 50 kOhm"],
         ["input common mode", "0 V to VDD"],
     ])

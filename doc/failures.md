@@ -702,6 +702,8 @@ Attempts, each on a copy at tt (and ff_hot where named), code 8 or the corner's 
   1:1 mirrors (kept, see the next note): UGF spread 9.7 % at tt, 8.3 % at ff_hot; bandwidth 11.8 and 18.5 %.
 - the series resistor at 0, about 1.6 and 5 kOhm: the margin moves by 11 deg at each common mode together,
   the spread not (9.6 and 17.2 % with none); 5 kOhm lifts the closed loop above -3 dB again near 20 MHz.
+- the resistor on the NMOS path (DP1) at about 1.3 kOhm and the PMOS path's at 3.2: every margin 3 deg
+  lower, the spread the same (UGF 9.9 %, bandwidth 13.3 % at tt), so GN's zero is not what favours 0.1 V.
 - the capacitance split 2.4 pF on DN1 and 4.0 on DP1 (and 1.6 and 4.8): the margin's spread over common
   mode narrows by 2 deg, but a slow doublet stretched 0.1 % settling to 842 ns at tt, VDD-0.3 V.
 - MPOUT 1.5 times as wide with its replicas (Iq unchanged): UGF at the top 3.27 against 3.30 MHz; the gate's
