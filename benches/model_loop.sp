@@ -38,10 +38,11 @@ XSUM O1 O2 VDD VDD VBN VBP BSUM REN0 REN1 VDD 0 comp_sum
 ICTL VDD VBN {ictl1}
 
 * signal path and bias, test mode off and bias present (TESTH and CUTH low, TESTB and CUTB high)
-XFOLD DN1 DN2 DP1 DP2 GP GN BFOLD 0 VDD VDD 0 fold
+XFOLD DN1 DN2 DP1 DP2 GP GN BFOLD 0 VDD MS1 MS2 RB0 RB1 RB2 RB3 VDD 0 fold
 XCLASSAB GP GN BAB VDD 0 classab
 XOUTPUT GP GN OUT DN1 DP1 0 VDD 0 VDD VDD 0 output
-XRET VBN VBP DN1 DN2 DP1 DP2 VDD 0 returns
+XRET VBN VBP DN1 DN2 DP1 DP2 INP INN VDD 0 returns
+XFRES MS1 MS2 RB0 RB1 RB2 RB3 0 fold_res
 XBIAS IBIAS BFOLDB BAB VDD 0 bias
 VFOLD BFOLDB BFOLD 0
 XIB BSUM BDYN BCOMP 0 VDD 0 ib_ptat

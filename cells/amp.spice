@@ -12,7 +12,7 @@ VPP1 PDP1 DP1 0
 VPP2 PDP2 DP2 0
 
 * signal path
-XFOLD DN1 DN2 DP1 DP2 GP GN BFOLD TESTH TESTB VDD VSS fold
+XFOLD DN1 DN2 DP1 DP2 GP GN BFOLD TESTH TESTB MS1 MS2 RB0 RB1 RB2 RB3 VDD VSS fold
 XCLASSAB GP GN BAB VDD VSS classab
 XOUTPUT GP GN OUT DN1 DP1 TESTH TESTB CUTH CUTB VDD VSS output
 
@@ -39,7 +39,10 @@ XIB BSUM BDYN BCOMP OFFH VDD VSS ib_ptat
 XDET IBIAS TESTH VBN OFFH CUTH CUTB VDD VSS biasdet
 
 * pair currents returned to the folding nodes
-XRET VBN VBP DN1 DN2 DP1 DP2 VDD VSS returns
+XRET VBN VBP DN1 DN2 DP1 DP2 INP INN VDD VSS returns
+
+* the fold's resistor array
+XFRES MS1 MS2 RB0 RB1 RB2 RB3 VSS fold_res
 
 * estimated wire loads, 2 fF per 10 um of route between blocks: the drawn leaves (pairs, comparator,
 * rref) bring their own wiring and well capacitance from extraction, but no top level is drawn, so the

@@ -1,5 +1,5 @@
 * bulrail fold
-.subckt fold DN1 DN2 DP1 DP2 GP GN BFOLD TESTH TESTB VDD VSS
+.subckt fold DN1 DN2 DP1 DP2 GP GN BFOLD TESTH TESTB MS1 MS2 RB0 RB1 RB2 RB3 VDD VSS
 
 * Folded-cascode summing stage. Branch 2 (DN1, DP1) is the output branch: PMOS cascode drain GP,
 * NMOS cascode drain GN, class-AB control between them (cell classab). Branch 1 (DN2, DP2) carries
@@ -29,43 +29,45 @@ XMNFLOAT FLOATTOP FLOATN MIRRORGATE VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=
 XMNCASCODE1 MIRRORGATE CASN DP2 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=18.7 pd=82.3 ps=104
 XMNCASCODE2 GN CASN DP1 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=18.7 pd=82.3 ps=104
 
-* NMOS mirror, diode taken at the cascode drain (low-voltage cascoded mirror)
-* carries 25 + 12 uA at worst; DP must stay under 0.1 V at ff_hot for the P pair at 0.05 V
-* so W/L 600 (Vdsat 57 mV at 35 uA ff_hot); 600 um2 for 0.14 mV sigma(Vt); L = 1 keeps the
-* MIRRORGATE pole near 20 MHz (phase margin at 235 uA/V); gm is 3.6 gmT, offset kept by area
-XMNMIRROR1 DP2 MIRRORGATE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=1 nf=30 ad=87 as=101 pd=609 ps=650
-XMNMIRROR2 DP1 MIRRORGATE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=1 nf=30 ad=87 as=101 pd=609 ps=650
+* NMOS mirror, diode taken at the cascode drain (low-voltage cascoded mirror), degenerated
+* carries about 22 uA; its 1/f noise was 94 % of the in-band input noise (design review R14)
+* W/L 480 in weak inversion, 750 um2; L = 1.25 is the longest the MIRRORGATE pole allows (L = 1.5: 0.1 %
+* settling 455 ns at tt, VDD-0.1 V); gm about 3.6 gmT, so each source's resistor does the quieting
+XMNMIRROR1 DP2 MIRRORGATE MS2 VSS sky130_fd_pr__nfet_01v8 w=600 l=1.25 nf=30 ad=87 as=101 pd=609 ps=650
+XMNMIRROR2 DP1 MIRRORGATE MS1 VSS sky130_fd_pr__nfet_01v8 w=600 l=1.25 nf=30 ad=87 as=101 pd=609 ps=650
+* sources MS1, MS2 on the resistor array (cell fold_res)
 
 * bias sources, 2.5 uA each (one quarter unit of the fold source)
 XMPBIAS1 CASN BFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=25.8 pd=81.2 ps=123
 XMPBIAS2 FLOATN BFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=25.8 pd=81.2 ps=123
 
 * NMOS cascode bias: self-cascode, a diode at the cascode current density over a narrow device on
-* the same gate in its linear region; DP is set by their W/L ratio and Ut, with no resistor, so it
-* no longer rises with the resistor corner and it follows the mirror's Vdsat over temperature
-* (DP about 92 mV at ff_hot, 35 mV above the mirror's Vdsat; the P pair keeps 57 mV at 0.05 V)
+* the same gate in its linear region, over a resistor that drops what the mirror's resistors drop
+* (nine times the resistance at a ninth of the current, RB0 to RB3 in cell fold_res), so DP follows
+* the resistor corner; the triode
+* device adds the mirror's Vds (about 0.1 V), which follows its Vdsat over temperature
 XMNCASBIAS CASN CASN CASNLOW VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=5 as=5 pd=21 ps=21
 * test mode: the low devices' sources switch from the normal W to a quarter of it (W/L 2 against 19
 * for the PMOS), which lifts DP to 0.18 V and VDD-DN to 0.23 V at tt, 27 C; more squeezes the P pair
 * at 0.05 V on the ff process and spreads the reading over corners. The switches sit in the sources, where
 * 47 Ohm in series with 23 kOhm of triode moves DP by 0.1 mV; switched gates slowed every
 * operating point by half again.
-XMNCASLOW CASNLOW CASN SWN0 VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMNCASLOWS SWN0 TESTB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMNCASLOW CASNLOW CASN SWN0 VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMNCASLOWS SWN0 TESTB RB0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMNCASLOWT CASNLOW CASN SWT0 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 nf=1 ad=0.17 as=0.17 pd=1.8 ps=1.8
-XMNCASLOWTS SWT0 TESTH VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMNCASLOWTS SWT0 TESTH RB0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* sinks for the PMOS stacks, copies of the NMOS cascode bias
+* sinks for the PMOS stacks, copies of the NMOS cascode bias with its resistor
 XMNSINK1 CASP CASN SINK1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=5 as=5 pd=21 ps=21
-XMNSINKLOW1 SINK1 CASN SWN1 VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMNSINKLOW1S SWN1 TESTB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMNSINKLOW1 SINK1 CASN SWN1 VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMNSINKLOW1S SWN1 TESTB RB1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMNSINKLOW1T SINK1 CASN SWT1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 nf=1 ad=0.17 as=0.17 pd=1.8 ps=1.8
-XMNSINKLOW1TS SWT1 TESTH VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMNSINKLOW1TS SWT1 TESTH RB1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMNSINK2 FLOATP CASN SINK2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=5 as=5 pd=21 ps=21
-XMNSINKLOW2 SINK2 CASN SWN2 VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-XMNSINKLOW2S SWN2 TESTB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMNSINKLOW2 SINK2 CASN SWN2 VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+XMNSINKLOW2S SWN2 TESTB RB2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMNSINKLOW2T SINK2 CASN SWT2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 nf=1 ad=0.17 as=0.17 pd=1.8 ps=1.8
-XMNSINKLOW2TS SWT2 TESTH VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMNSINKLOW2TS SWT2 TESTH RB2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * PMOS cascode bias: self-cascode as for the NMOS cascodes; VDD-DN splits the 0.27 V that MPOUT's
 * Vsg leaves at ff_hot, 0.05 V between the sources and the cascodes, about 52 mV over Vdsat each
@@ -75,9 +77,10 @@ XMPCASHIGHT CASPHIGH CASP SWPT VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 
 XMPCASHIGHTS SWPT TESTB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMPCASBIAS CASP CASP CASPHIGH VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=3 ad=11.6 as=15.8 pd=81.2 ps=81.6
 
-* floating source NMOS stack: mirror replica (density of the mirror) under a quarter of MNFLOAT
+* floating source NMOS stack: mirror replica (density and resistor drop of the mirror) under a quarter
+* of MNFLOAT
 XMNFLOATBIAS FLOATN FLOATN FLOATNLOW VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-XMNMIRRORBIAS FLOATNLOW FLOATNLOW VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=11.6 as=15.8 pd=81.2 ps=81.6
+XMNMIRRORBIAS FLOATNLOW FLOATNLOW RB3 VSS sky130_fd_pr__nfet_01v8 w=60 l=1.25 nf=3 ad=11.6 as=15.8 pd=81.2 ps=81.6
 
 * floating source PMOS stack: output PMOS replica (1/24, as in classab) over a quarter of MPFLOAT
 XMPOUTBIAS FLOATPHIGH FLOATPHIGH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=12 pd=24.6 ps=49.5

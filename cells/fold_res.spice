@@ -1,0 +1,19 @@
+* bulrail fold resistor array
+.subckt fold_res MS1 MS2 RB0 RB1 RB2 RB3 VSS
+
+* One res_high_po array for the fold, drawn together so the bias resistors track the mirror's.
+* Listed after every other cell so the earlier devices keep their mismatch draws.
+
+* mirror degeneration: 4.9 kOhm, 0.11 V at 22 uA; gm R about 2.6 cuts the mirror devices' noise
+* current 3.6 times; the room is the P pair's, since its n-well went to VDD
+* 232 um2 each for 0.14 % sigma, under the mirror devices' own 0.1 %
+XRMIRROR1 MS1 VSS VSS sky130_fd_pr__res_high_po w=4 l=58
+XRMIRROR2 MS2 VSS VSS sky130_fd_pr__res_high_po w=4 l=58
+
+* cascode-bias and replica stacks: 43 kOhm at 2.5 uA each, the mirror's drop at a ninth of its current
+XRBIAS0 RB0 VSS VSS sky130_fd_pr__res_high_po w=1 l=130
+XRBIAS1 RB1 VSS VSS sky130_fd_pr__res_high_po w=1 l=130
+XRBIAS2 RB2 VSS VSS sky130_fd_pr__res_high_po w=1 l=130
+XRBIAS3 RB3 VSS VSS sky130_fd_pr__res_high_po w=1 l=130
+
+.ends fold_res
