@@ -38,6 +38,12 @@ SETTLING_ROW = "review_r12_settling"  # the settling plot's
 BODE_ROW = "ugf"  # its common modes are the Bode plot's
 BODE_RANGE = 1  # 150 uA/V, the ugf row's range code
 BODE_COLUMNS = ["frequency", "loop_db", "loop_deg"]
+NOISE_ROW = "review_r14_lf_noise"  # its band's rms is the noise plot's
+NOISE_CM = "vdd/2"  # the noise plot's common mode, one of that row's
+NOISE_COLUMNS = ["frequency", "density_nv"]
+NOISE_BAND_HZ = (0.5, 150.0)  # the noise bench's lf_uvrms band
+NOISE_KEYS = ("vn_nv", "vn10_nv", "lf_uvrms")
+NOISE_TOLERANCE = 0.005  # band rms of the spectrum file against the printed lf_uvrms
 
 SPREAD_COLUMNS = ["cm_v", "ugf_mhz", "pm_deg", "bw_mhz", "settle_ns"]
 SPREAD_CMS = ("0.1", "0.3", "vdd/2", "vdd-0.3", "vdd-0.1")  # the spread bench's rows, in order
@@ -97,6 +103,7 @@ TITLES = {
     "review_r8_slew_up": "rising slew rate",
     "review_r8_slew_down": "falling slew rate",
     "review_r6_noise": "input noise at 10 kHz at the common-mode ends",
+    "review_r14_lf_noise": "input noise over 0.5 to 150 Hz at the common-mode ends",
     "review_r9_start_state": "tail current after start-up against its operating point",
     "review_r9_start_out": "OUT after start-up against its operating point",
     "review_r9_comparator": "comparator headroom",
@@ -250,15 +257,15 @@ def cm_folder(corner, cm):
     return f"{corner}_cm_{cm.replace('/', '_')}"
 
 
-def read_bode_table(path):
-    """A loop-gain table of the follower bench: (frequency in Hz, gain in dB, phase in deg)."""
+def read_sweep(path, columns, missing):
+    """A table over frequency with the header columns: one array a column, frequencies positive and rising."""
     path = Path(path)
     if not path.is_file():
-        raise DataError(f"{path}: no such file (the follower bench of this run kept no loop-gain table)")
+        raise DataError(f"{path}: no such file ({missing})")
     lines = path.read_text().splitlines()
     header = lines[0].split() if lines else []
-    if header != BODE_COLUMNS:
-        raise DataError(f"{path}: header is {' '.join(header) or 'empty'}, not {' '.join(BODE_COLUMNS)}")
+    if header != columns:
+        raise DataError(f"{path}: header is {' '.join(header) or 'empty'}, not {' '.join(columns)}")
 
     # parse every point
     points = []
@@ -266,21 +273,26 @@ def read_bode_table(path):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != len(BODE_COLUMNS):
-            raise DataError(f"{path}:{number}: {len(fields)} fields, the header has {len(BODE_COLUMNS)}")
+        if len(fields) != len(columns):
+            raise DataError(f"{path}:{number}: {len(fields)} fields, the header has {len(columns)}")
         try:
             point = [float(field) for field in fields]
         except ValueError:
-            raise DataError(f"{path}:{number}: {line.strip()!r} is not {len(BODE_COLUMNS)} numbers") from None
+            raise DataError(f"{path}:{number}: {line.strip()!r} is not {len(columns)} numbers") from None
         if not all(math.isfinite(value) for value in point):
             raise DataError(f"{path}:{number}: {line.strip()!r} is not finite")
         points.append(point)
     if len(points) < 2:
         raise DataError(f"{path}: {len(points)} points, at least 2 expected")
-    frequency, gain, phase = np.array(points).T
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+    table = np.array(points).T
+    if table[0][0] <= 0 or np.any(np.diff(table[0]) <= 0):
         raise DataError(f"{path}: frequencies are not positive and rising")
-    return frequency, gain, phase
+    return tuple(table)
+
+
+def read_bode_table(path):
+    """A loop-gain table of the follower bench: (frequency in Hz, gain in dB, phase in deg)."""
+    return read_sweep(path, BODE_COLUMNS, "the follower bench of this run kept no loop-gain table")
 
 
 def read_bode(folder, corners, common_modes):
@@ -296,6 +308,60 @@ def bode_corners(folder):
     """tt, and each crossed corner of which the follower folder holds a run."""
     held = [corner for corner in EXTREMES if list(Path(folder).glob(cm_folder(corner, "*")))]
     return (TYPICAL,) + tuple(held)
+
+
+def band_rms(frequency, density, band=NOISE_BAND_HZ):
+    """rms in uV of a density in nV/rtHz over a band, as the noise bench takes it: trapezoids over ln f of S f,
+    the band edges interpolated between their neighbours."""
+    x, y = np.log(frequency), (np.asarray(density) * 1e-3) ** 2 * frequency
+    low, high = np.log(band)
+    if low < x[0] or high > x[-1]:
+        raise ValueError(f"the spectrum from {frequency[0]:g} to {frequency[-1]:g} Hz does not hold the band "
+                         f"{band[0]:g} to {band[1]:g} Hz")
+    inside = (x > low) & (x < high)
+    xs = np.concatenate(([low], x[inside], [high]))
+    ys = np.concatenate(([np.interp(low, x, y)], y[inside], [np.interp(high, x, y)]))
+    return float(np.sqrt(np.sum((ys[1:] + ys[:-1]) * np.diff(xs)) / 2))
+
+
+def read_noise_table(path):
+    """A spectrum of the noise bench: (frequency in Hz, input noise density in nV/rtHz)."""
+    frequency, density = read_sweep(path, NOISE_COLUMNS, "the noise bench of this run wrote no spectrum here")
+    if np.any(density <= 0):
+        raise DataError(f"{path}: a density is not positive")
+    return frequency, density
+
+
+def read_noise(folder, corners, cm=NOISE_CM):
+    """The noise bench's spectrum and figures at one common mode: corner -> {"frequency", "density", "figures"},
+    every spectrum present and agreeing with the lf_uvrms that its run printed."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DataError(f"{folder}: no such folder: this run has no noise bench, whose spectra the datasheet's "
+                        "noise plot needs")
+    noise = {}
+    for corner in corners:
+        run = folder / cm_folder(corner, cm)
+        frequency, density = read_noise_table(run / "noise.dat")
+        figures = single_figures(run / "run.log", NOISE_KEYS)
+        try:
+            rms = band_rms(frequency, density)
+        except ValueError as error:
+            raise DataError(f"{run / 'noise.dat'}: {error}") from None
+        if abs(rms / figures["lf_uvrms"] - 1) > NOISE_TOLERANCE:
+            raise DataError(f"{run}: run.log prints lf_uvrms = {figures['lf_uvrms']:g}, its spectrum gives "
+                            f"{rms:.4g} uVrms over {NOISE_BAND_HZ[0]:g} to {NOISE_BAND_HZ[1]:g} Hz")
+        noise[corner] = {"frequency": frequency, "density": density, "figures": figures}
+    return noise
+
+
+def noise_spec(rows):
+    """The noise row, which must hold the plot's common mode and a max."""
+    spec = row_spec(rows, NOISE_ROW, "max")
+    if NOISE_CM not in [str(cm) for cm in spec.get("at", {}).get("cm", [])]:
+        raise DataError(f"{shown(PROJECT)}: row {NOISE_ROW} does not run at common mode {NOISE_CM}, the noise "
+                        "plot's")
+    return spec
 
 
 def cm_volts(cm, vdd):
@@ -689,6 +755,33 @@ def plot_settling(spread, corners, limit, name):
     return data
 
 
+def plot_noise(noise, corners, limit, name):
+    """Input noise density over frequency at each corner, the band of the noise row shaded."""
+    import matplotlib.pyplot as plt
+
+    colours = corner_colours(corners)
+    figure, axes = plt.subplots(figsize=(7, 4))
+    low, high = NOISE_BAND_HZ
+    axes.axvspan(low, high, color="0.9", linewidth=0)
+    for corner, item in noise.items():
+        rms = item["figures"]["lf_uvrms"]
+        axes.loglog(item["frequency"], item["density"], color=colours[corner], linewidth=1.2,
+                    label=f"{corner}, {short(rms)} uVrms in band")
+    axes.text(math.sqrt(low * high), 0.97, f"{number(low)} to {number(high)} Hz,\n{NOISE_ROW} <= {number(limit)} uVrms",
+              fontsize=7, color="grey", ha="center", va="top", transform=axes.get_xaxis_transform())
+    axes.legend(fontsize=8, loc="upper right")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise density (nV/rtHz)")
+    axes.set_title(f"follower input noise, {RANGE_CODES[1]} uA/V, code 8, common mode {cm_text(NOISE_CM)}",
+                   fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.text(0.01, 0.005, name, fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    data = png(figure, name, "bulrail input noise density")
+    plt.close(figure)
+    return data
+
+
 # --- the document ---
 
 def table(header, rows):
@@ -724,6 +817,29 @@ def unmet_sentence(spec, summary, context):
     if key in context["pending"]:
         return text + f" It stands on the pending list (signoff/pending) as {key}."
     return text + " It is on no pending list (signoff/pending), so the run fails on it."
+
+
+def noise_lines(context):
+    """The datasheet's noise section: the spectra's figures and the plot."""
+    spec, noise = context["noise_spec"], context["noise"]
+    low, high = NOISE_BAND_HZ
+    out = ["## Noise", "",
+           f"The noise bench of the {context['name']} sweeps the follower's input-referred noise from 0.1 Hz to "
+           f"100 kHz at 150 uA/V, code 8, the source through 1 kOhm (4 nV/rtHz of the total). bulrail buffers "
+           f"electrode signals before any gain, so its noise from {number(low)} to {number(high)} Hz adds straight "
+           f"to theirs: row {NOISE_ROW} of the design review holds its rms to at most "
+           f"{with_unit(number(spec['max']), spec.get('unit', ''))} at common modes "
+           f"{join_words(cm_text(str(cm)) for cm in spec['at']['cm'])}, and rows noise and review_r6_noise hold "
+           f"the density at 10 kHz. At {cm_text(NOISE_CM)}:", ""]
+    out += table(["corner", "density at 10 Hz (nV/rtHz)", "density at 10 kHz (nV/rtHz)",
+                  f"rms {number(low)} to {number(high)} Hz (uVrms)"], [
+        [corner, number(item["figures"]["vn10_nv"]), number(item["figures"]["vn_nv"]),
+         number(item["figures"]["lf_uvrms"])]
+        for corner, item in noise.items()
+    ])
+    out += ["", f"![Input noise density from 0.1 Hz to 100 kHz, the {number(low)} to {number(high)} Hz band shaded]"
+            "(datasheet_noise.png)", ""]
+    return out
 
 
 def write_sheet(context):
@@ -904,6 +1020,8 @@ def write_sheet(context):
         for corner, item in context["spread"].items() for cm, point in zip(SPREAD_CMS, item["table"])
     ])
     out += ["", "![0.1 % settling against common mode at the five corners](datasheet_settling.png)", ""]
+
+    out += noise_lines(context)
 
     # layout
     out += ["## Layout", "",
@@ -1354,6 +1472,9 @@ def build(run, name, readme=README, review=REVIEW, figures=FIGURES):
     common_modes = bode_common_modes(rows)
     bode = read_bode(spec_folder / "follower", (TYPICAL,) + EXTREMES, common_modes)
     print(f"datasheet: {len(bode)} follower loop-gain tables", flush=True)
+    noise_row = noise_spec(rows)
+    noise = read_noise(spec_folder / "noise", (TYPICAL,) + EXTREMES)
+    print(f"datasheet: {len(noise)} noise spectra", flush=True)
 
     context = {
         "name": name,
@@ -1374,12 +1495,15 @@ def build(run, name, readme=README, review=REVIEW, figures=FIGURES):
         "bode_cms": join_words(cm_text(cm) for cm in common_modes),
         "spread": spread,
         "settling_spec": settling_spec,
+        "noise_spec": noise_row,
+        "noise": noise,
     }
     files = {
         "datasheet_gmt.png": plot_gm(curves, corners, flat_limit, name),
         "datasheet_bode.png": plot_bode(bode, corners, least_margin(rows), name),
         "datasheet_trim.png": plot_trim(trim, corners, trim_spec["max"], name),
         "datasheet_settling.png": plot_settling(spread, corners, settling_spec["max"], name),
+        "datasheet_noise.png": plot_noise(noise, corners, noise_row["max"], name),
         "datasheet.md": write_sheet(context).encode(),
     }
     return files, build_tables(run, name, readme, review, figures)

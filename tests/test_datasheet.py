@@ -5,6 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
@@ -427,13 +428,14 @@ def test_the_full_build_fails_without_the_spread_bench(tmp_path, monkeypatch, ca
 
 # the README's results and the design review's figures
 
-def fake_run(tmp_path, flip=None):
-    """A run folder of the case figures with a report whose verdicts agree with the limits; flip reverses one."""
+def fake_run(tmp_path, flip=None, extra=""):
+    """A run folder of the case figures, and the values.csv lines extra, with a report whose verdicts agree with
+    the limits; flip reverses one."""
     run = tmp_path / "signoff" / "bulrail"
     (run / "spec").mkdir(parents=True)
-    shutil.copy(CASES / "values.csv", run / "spec" / "values.csv")
+    (run / "spec" / "values.csv").write_text((CASES / "values.csv").read_text() + extra)
     _, rows, _ = datasheet.read_rows(datasheet.LIMITS, datasheet.PROJECT)
-    records = datasheet.read_values(CASES / "values.csv")
+    records = datasheet.read_values(run / "spec" / "values.csv")
     items = []
     for spec in rows:
         summary = datasheet.summarise(spec, records)
@@ -441,7 +443,7 @@ def fake_run(tmp_path, flip=None):
             passed = summary["met"] != (spec["name"] == flip)
             items.append({"name": spec["name"], "status": "pass" if passed else "fail"})
     for item in items:
-        if item["name"] == "model_agree" and item["status"] == "fail":
+        if item["name"] in ("model_agree", datasheet.NOISE_ROW) and item["status"] == "fail":
             item["pending"] = "a reason"
     report = {"name": "bulrail", "verdict": "OPEN", "checks": {"spec": {"items": items}}}
     (run / "report.json").write_text(datasheet.json.dumps(report))
@@ -598,3 +600,135 @@ def test_prose_figures_have_three_digits():
     assert datasheet.short(0.00046851) == "0.000469"
     assert datasheet.short(0.0) == "0"
     assert datasheet.rst_name("run of `bash .ci/run`") == "run of ``bash .ci/run``"
+
+
+# noise spectra
+
+NOISE_CORNERS = ["tt", "ff_hot_reshigh"]
+LF_LINES = ("review_r14_lf_noise,tt cm=vdd/2,10.9,uVrms,schematic\n"
+            "review_r14_lf_noise,ff_hot_reshigh cm=0.05,17.8,uVrms,schematic\n")
+
+
+def noise_copy(tmp_path):
+    folder = tmp_path / "noise"
+    shutil.copytree(CASES / "noise", folder)
+    return folder
+
+
+def test_a_noise_spectrum_is_read():
+    frequency, density = datasheet.read_noise_table(CASES / "noise" / "tt_cm_vdd_2" / "noise.dat")
+    assert len(frequency) == 19
+    assert frequency[0] == pytest.approx(0.1) and frequency[-1] == pytest.approx(1e5)
+    assert frequency[6] == pytest.approx(10) and density[6] == pytest.approx(1402.2838514)
+
+
+def test_the_band_rms_is_exact_for_flicker_noise_and_close_for_white():
+    frequency = 0.1 * 10 ** (np.arange(19) / 3)
+    flicker = np.sqrt(1e6 / frequency)  # 1000 nV/rtHz at 1 Hz
+    assert datasheet.band_rms(frequency, flicker) == pytest.approx(np.sqrt(1e6 * np.log(300)) * 1e-3, rel=1e-12)
+    dense = 0.1 * 10 ** (np.arange(601) / 100)
+    assert datasheet.band_rms(dense, np.full(601, 100.0)) == pytest.approx(0.1 * np.sqrt(149.5), rel=1e-4)
+    with pytest.raises(ValueError, match="does not hold the band"):
+        datasheet.band_rms(frequency[3:], flicker[3:])
+
+
+def test_noise_spectra_are_read_per_corner_with_their_figures():
+    noise = datasheet.read_noise(CASES / "noise", NOISE_CORNERS)
+    assert list(noise) == NOISE_CORNERS
+    assert noise["ff_hot_reshigh"]["figures"]["lf_uvrms"] == pytest.approx(12.90007, rel=1e-6)
+    assert noise["tt"]["figures"]["vn10_nv"] == pytest.approx(1402.2838514)
+    assert datasheet.cm_folder("tt", datasheet.NOISE_CM) == "tt_cm_vdd_2"
+
+
+def test_a_run_without_noise_spectra_fails_loudly(tmp_path):
+    with pytest.raises(datasheet.DataError, match="no noise bench"):
+        datasheet.read_noise(tmp_path / "noise", NOISE_CORNERS)
+    folder = noise_copy(tmp_path)
+    (folder / "ff_hot_reshigh_cm_vdd_2" / "noise.dat").unlink()
+    with pytest.raises(datasheet.DataError, match="no such file"):
+        datasheet.read_noise(folder, NOISE_CORNERS)
+    with pytest.raises(datasheet.DataError, match="ss_cold_reslow_cm_vdd_2/noise.dat: no such file"):
+        datasheet.read_noise(CASES / "noise", ["tt", "ss_cold_reslow"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (("frequency         density_nv", "frequency         vn_nv"), "header"),
+    (("1.4022838514e+03", "1.40228385l4e+03"), "not 2 numbers"),
+    (("1.4022838514e+03", "nan"), "not finite"),
+    (("1.4022838514e+03", "-1.4022838514e+03"), "not positive"),
+    (("2.1544346900e+01", "1.0000000000e+00"), "not positive and rising"),
+])
+def test_a_garbled_noise_spectrum_fails(tmp_path, change, message):
+    folder = noise_copy(tmp_path)
+    path = folder / "tt_cm_vdd_2" / "noise.dat"
+    path.write_text(path.read_text().replace(*change, 1))
+    with pytest.raises(datasheet.DataError, match=message):
+        datasheet.read_noise(folder, NOISE_CORNERS)
+
+
+def test_a_spectrum_short_of_the_band_fails(tmp_path):
+    folder = noise_copy(tmp_path)
+    path = folder / "tt_cm_vdd_2" / "noise.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + lines[4:]) + "\n")
+    with pytest.raises(datasheet.DataError, match="does not hold the band"):
+        datasheet.read_noise(folder, NOISE_CORNERS)
+
+
+def test_a_log_that_disagrees_with_its_spectrum_fails(tmp_path):
+    folder = noise_copy(tmp_path)
+    log = folder / "tt_cm_vdd_2" / "run.log"
+    log.write_text(log.read_text().replace("lf_uvrms = 1.0620759322e+01", "lf_uvrms = 1.1e+01"))
+    with pytest.raises(datasheet.DataError, match="spectrum gives 10.62 uVrms"):
+        datasheet.read_noise(folder, NOISE_CORNERS)
+    log.write_text(log.read_text().replace("lf_uvrms = 1.1e+01\n", ""))
+    with pytest.raises(datasheet.DataError, match="lf_uvrms printed 0 times"):
+        datasheet.read_noise(folder, NOISE_CORNERS)
+
+
+def test_the_noise_row_is_the_projects_and_runs_at_the_plots_common_mode():
+    _, rows, _ = datasheet.read_rows(datasheet.LIMITS, datasheet.PROJECT)
+    spec = datasheet.noise_spec(rows)
+    assert spec["figure"] == "noise.lf_uvrms" and spec["max"] == 4 and spec["unit"] == "uVrms"
+    moved = [dict(spec, at={"cm": ["0.05"]}) if spec["name"] == datasheet.NOISE_ROW else spec for spec in rows]
+    with pytest.raises(datasheet.DataError, match="does not run at common mode vdd/2"):
+        datasheet.noise_spec(moved)
+
+
+def test_the_noise_plot_and_section_are_made_from_the_spectra():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    noise = datasheet.read_noise(CASES / "noise", NOISE_CORNERS)
+    data = datasheet.plot_noise(noise, NOISE_CORNERS, 4, "test run")
+    assert data.startswith(b"\x89PNG") and b"test run" in data
+    assert len(data) < 100_000
+    _, rows, _ = datasheet.read_rows(datasheet.LIMITS, datasheet.PROJECT)
+    lines = datasheet.noise_lines({"name": "test run", "noise_spec": datasheet.noise_spec(rows), "noise": noise})
+    text = "\n".join(lines)
+    assert "(datasheet_noise.png)" in text
+    assert "row review_r14_lf_noise of the design review holds its rms to at most 4 uVrms" in " ".join(text.split())
+    assert "| ff_hot_reshigh | 1703 | 113.5 | 12.9 |" in text
+
+
+def test_the_full_build_fails_without_the_noise_spectra(tmp_path, monkeypatch, capsys):
+    run = fake_run(tmp_path)
+    for reader in ("read_spread", "read_trim", "read_drift", "read_gm", "read_bode"):
+        monkeypatch.setattr(datasheet, reader, lambda *arguments: {})
+    out = tmp_path / "out"
+    out.mkdir()
+    arguments = ["--run", str(run), "--name", "test run", "--out", str(out), "--readme", str(tmp_path / "r.md"),
+                 "--review", str(tmp_path / "r.rst")]
+    assert datasheet.main(arguments) == 1
+    assert "spec/noise: no such folder" in capsys.readouterr().err
+    shutil.copytree(CASES / "noise", run / "spec" / "noise")
+    assert datasheet.main(arguments) == 1
+    assert "ss_cold_reslow_cm_vdd_2/noise.dat: no such file" in capsys.readouterr().err
+    assert list(out.iterdir()) == []
+
+
+def test_the_readme_results_show_the_in_band_noise(tmp_path):
+    status, readme, _ = tables(tmp_path, fake_run(tmp_path, extra=LF_LINES))
+    assert status == 0
+    assert ("| input noise over 0.5 to 150 Hz at the common-mode ends (review_r14_lf_noise) | <= 4 uVrms | "
+            "17.8 uVrms | ff_hot_reshigh 0.05 V | missed, pending |") in readme.read_text()

@@ -807,3 +807,13 @@ sample 14 (signoff sim, the three outer corners, 20 samples). That restores the 
 the margin: a redraw can fail trim_err again while the loop's mismatch sigma stays near 3.3 % (make
 sensitivity: comp_sum's sinks and mirror load, dyn_bias and comp_bias's MS pairs and the comparator lead,
 about 1 % each), and the next change that adds devices ahead of the loop should take that sigma down first.
+
+## In-band input noise 8.4 to 17.8 uVrms against 4 (R14)
+
+Seen in signoff sim noise at the five corners on the tree of commit 72f79bf with the bench's new sweep: the
+rms over 0.5 to 150 Hz is 8.42 to 17.8 uVrms, worst at ff_hot_reshigh, 0.05 V (10.9 at tt, VDD/2).
+Cause: 1/f noise of the fold's N side. At 10 Hz the NMOS mirror (XMNMIRROR1 and XMNMIRROR2) gives 61 to 89 %
+of the noise power, the pair-current returns' NMOS copies 4 to 27 % and the NMOS cascodes 3 to 14 %, most at
+the common-mode ends; with the mirror silent about 3.6 to 9.2 uVrms would remain.
+Fix: not made yet (signoff/pending): the mirror degenerated, which needs the P-side folding node higher, and
+the returns' copies quieter.
