@@ -15,7 +15,8 @@ EPDRAIN PDRAIN 0 xdut.pdp1 0 1
 EPSOURCE PSOURCE 0 xdut.sp 0 1
 EGATE GATE 0 INP 0 1
 XPROBEN NDRAIN GATE NSOURCE NSOURCE sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=24
-XPROBEP PDRAIN GATE PSOURCE PSOURCE sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=48
+* MP01's n-well at VDD
+XPROBEP PDRAIN GATE PSOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=48
 EO1 CO1 0 xdut.o1 0 1
 EO2 CO2 0 xdut.o2 0 1
 EGP1 CGP1 0 xdut.gp1 0 1

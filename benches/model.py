@@ -512,7 +512,7 @@ def main():
         ("N pair", device_line(netlist, "pairs", "nfet_01v8_lvt", "INP", ("DN1", "SN")), pair_n,
          level["dn"], level["sn"], level["sn"]),
         ("P pair", device_line(netlist, "pairs", "pfet_01v8_lvt", "INP", ("DP1", "SP")), pair_p,
-         level["dp"], level["sp"], level["sp"]),
+         level["dp"], level["sp"], vdd),
         ("fold source", device_line(netlist, "fold", "pfet_01v8_lvt", "BFOLD", ("DN1", "VDD")), fold_source,
          level["dn"], vdd, vdd),
         ("fold mirror", device_line(netlist, "fold", "nfet_01v8", "MIRRORGATE", ("DP1", "VSS")),

@@ -21,12 +21,12 @@ DEVICES = {
     "pairs": [
         ("MN01", "nfet_01v8_lvt", 240, 1, 24, "DN1", "INP", "SN", "SN"),
         ("MN02", "nfet_01v8_lvt", 240, 1, 24, "DN2", "INN", "SN", "SN"),
-        ("MP01", "pfet_01v8_lvt", 960, 1, 48, "DP1", "INP", "SP", "SP"),
-        ("MP02", "pfet_01v8_lvt", 960, 1, 48, "DP2", "INN", "SP", "SP"),
+        ("MP01", "pfet_01v8_lvt", 960, 1, 48, "DP1", "INP", "SP", "VDD"),
+        ("MP02", "pfet_01v8_lvt", 960, 1, 48, "DP2", "INN", "SP", "VDD"),
         ("MNS1", "nfet_01v8_lvt", 60, 1, 6, "DNS", "INP", "SNS", "SNS"),
         ("MNS2", "nfet_01v8_lvt", 60, 1, 6, "DNS", "INN", "SNS", "SNS"),
-        ("MPS1", "pfet_01v8_lvt", 240, 1, 12, "DPS", "INP", "SPS", "SPS"),
-        ("MPS2", "pfet_01v8_lvt", 240, 1, 12, "DPS", "INN", "SPS", "SPS"),
+        ("MPS1", "pfet_01v8_lvt", 240, 1, 12, "DPS", "INP", "SPS", "VDD"),
+        ("MPS2", "pfet_01v8_lvt", 240, 1, 12, "DPS", "INN", "SPS", "VDD"),
         ("MN19", "nfet_01v8_lvt", 60, 1, 6, "A", "A", "SNR", "SNR"),
         ("MN20", "nfet_01v8_lvt", 60, 1, 6, "B", "B", "SNR", "SNR"),
         ("MP19", "pfet_01v8_lvt", 240, 1, 12, "A", "A", "SPR", "VDD"),
@@ -371,11 +371,12 @@ def pairs(dr):
     nf = {d[0]: d[4] for d in devs}
     # interleave each pair ABBA in its own well: a linear gradient moves both devices alike
     # split the P input pair in two rows, ABBA over BAAB: cancels the gradient across the rows too
-    # keep replicas apart from their pairs: one well a body net, N wells isolated over deep n-well
-    # the P converter replicas' well at VDD: tied to SPR, their Vsd = Vsg fell to 1.2 Ut at ff, 85 C
-    rows = [("p", "SP", "MP01", "MP02", False, 2), ("n", "SN", "MN01", "MN02", True, 1),
+    # keep replicas apart from their pairs, a row each; N wells isolated over deep n-well, one a body net
+    # every P well at VDD: tied to SPR, the converter replicas' Vsd = Vsg fell to 1.2 Ut at ff, 85 C;
+    # tied to SP, the P pair left the fold mirror under 0.1 V of Vds at common mode 0.05 V
+    rows = [("p", "VDD", "MP01", "MP02", False, 2), ("n", "SN", "MN01", "MN02", True, 1),
             ("p", "VDD", "MP19", "MP20", False, 1), ("n", "SNR", "MN19", "MN20", True, 1),
-            ("p", "SPS", "MPS1", "MPS2", False, 1), ("n", "SNS", "MNS1", "MNS2", True, 1)]
+            ("p", "VDD", "MPS1", "MPS2", False, 1), ("n", "SNS", "MNS1", "MNS2", True, 1)]
     outlines, y = [], 0.0
     for kind, body, a, b, iso, count in rows:
         for r in range(count):
