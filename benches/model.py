@@ -226,20 +226,37 @@ def device_line(netlist, cell, kind, gate, terminals):
     raise ValueError(f"{cell}: no {kind} with gate {gate} between {' and '.join(terminals)}")
 
 
+def resistor_line(netlist, cell, node):
+    """Model and sizes of the resistor of a cell from this net to VSS."""
+    body = re.search(rf"(?ims)^\.subckt {cell}\b(.*?)^\.ends", netlist)
+    if not body:
+        raise ValueError(f"no {cell} cell in the netlist")
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if len(fields) > 4 and fields[0][0] in "xX" and fields[4].startswith("sky130_fd_pr__res") \
+                and {fields[1], fields[2]} == {node, "VSS"}:
+            return " ".join(fields[4:])
+    raise ValueError(f"{cell}: no resistor from {node} to VSS")
+
+
 def device_noise(head, devices, label):
     """Drain-current noise density (A^2/Hz) and current of each device, from its own .noise run.
 
-    devices: (name, model and sizes, current, drain, source, body levels); the gate is stepped until the
-    device carries its current, then held by an ideal source so only the channel's own noise remains.
+    devices: (name, model and sizes, current, drain, source, body levels, source resistor or None); the
+    gate is stepped until the device carries its current, then held by an ideal source so only the
+    channel's own noise remains, with its source resistor's where it has one (degeneration).
     """
     lines, search, noise = [], [], []
-    for index, (name, model, current, drain, source, body) in enumerate(devices):
+    for index, (name, model, current, drain, source, body, resistor) in enumerate(devices):
         sign = 1 if "nfet" in model else -1
         lines += [f"* {name}", f"VD{index} D{index} 0 {drain}",
-                  f"VG{index} G{index} 0 dc {source + 0.4 * sign} ac 1", f"VS{index} S{index} 0 {source}",
-                  f"VB{index} B{index} 0 {body}",
+                  f"VG{index} G{index} 0 dc {source + 0.4 * sign} ac 1", f"VB{index} B{index} 0 {body}",
                   f"XDEVICE{index} D{index} G{index} S{index} B{index} {model}",
                   f"H{index} N{index} 0 VD{index} 1"]
+        if resistor:
+            lines += [f"VS{index} R{index} 0 {source}", f"XRS{index} S{index} R{index} 0 {resistor}"]
+        else:
+            lines += [f"VS{index} S{index} 0 {source}"]
         search += [f"let target{index} = {current}", f"let gate{index} = {source + 0.4 * sign}"]
         noise += [f"* read {name}",
                   f"noise v(n{index}) VG{index} lin 1 {NOISE_HZ:g} {NOISE_HZ:g} 1",
@@ -510,13 +527,15 @@ def main():
     pair_p = point["tail_p"](control) / 2
     devices = [
         ("N pair", device_line(netlist, "pairs", "nfet_01v8_lvt", "INP", ("DN1", "SN")), pair_n,
-         level["dn"], level["sn"], level["sn"]),
+         level["dn"], level["sn"], level["sn"], None),
         ("P pair", device_line(netlist, "pairs", "pfet_01v8_lvt", "INP", ("DP1", "SP")), pair_p,
-         level["dp"], level["sp"], vdd),
+         level["dp"], level["sp"], vdd, None),
         ("fold source", device_line(netlist, "fold", "pfet_01v8_lvt", "BFOLD", ("DN1", "VDD")), fold_source,
-         level["dn"], vdd, vdd),
-        ("fold mirror", device_line(netlist, "fold", "nfet_01v8", "MIRRORGATE", ("DP1", "VSS")),
-         fold_source - pair_n + pair_p, level["dp"], 0.0, 0.0),
+         level["dn"], vdd, vdd, None),
+        # the returns give each pair's DC current back, so the mirror carries the fold source's; its
+        # source resistor (cell fold_res) degenerates it and adds its own thermal noise
+        ("fold mirror", device_line(netlist, "fold", "nfet_01v8", "MIRRORGATE", ("DP1", "MS1")),
+         fold_source, level["dp"], 0.0, 0.0, resistor_line(netlist, "fold_res", "MS1")),
     ]
     densities = device_noise(head, devices, "model_devices")
     groups = [(2, density) for density in densities]
