@@ -8,7 +8,7 @@ XMN02 DN2 INN SN SN sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=24 ad=35 as=38 pd=2
 
 * P input pair, n-well at VDD
 * 960 um2 a device for 0.35 mV sigma(Vt) (10.9 mV um); W/L = 960 for the weakest inversion this area allows
-* back bias lifts Vsg, and so SP, by about 0.11 V at 0.05 V common mode: room for DP and the fold mirror
+* back bias lifts Vsg at 0.05 V by 0.23 V (tt) to 0.27 V (ff_hot_reshigh): room under SP for DP and the fold mirror
 XMP01 DP1 INP SP VDD sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=48 ad=139 as=142 pd=1060 ps=1080
 XMP02 DP2 INN SP VDD sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=48 ad=139 as=142 pd=1060 ps=1080
 

@@ -807,3 +807,47 @@ sample 14 (signoff sim, the three outer corners, 20 samples). That restores the 
 the margin: a redraw can fail trim_err again while the loop's mismatch sigma stays near 3.3 % (make
 sensitivity: comp_sum's sinks and mirror load, dyn_bias and comp_bias's MS pairs and the comparator lead,
 about 1 % each), and the next change that adds devices ahead of the loop should take that sigma down first.
+
+## gmT 4 to 6.6 % off flat once the P pair's well went to VDD
+
+Seen with the n-wells of the P pair (MP01, MP02) and of its sense replicas (MPS1, MPS2) moved from SP and SPS
+to VDD for the fold mirror's headroom (design review R14), the P sense tail still at 0.9/4 (gm bench,
+extracted pairs): gmt_flat 4.14 to 4.35 % at tt, 5.94 to 6.57 % at ss_cold and ss_cold_reslow, 4.18 to 4.63
+% at the ff corners (100, 150, 200 uA/V), against 2.09 to 5.96 % before; the P pair alone sat 3.8 to 5.8 %
+over the mean and the N pair alone 3.7 to 4.9 % under it.
+Cause: 0.9/4 offset the P pair's slope factor against the converter replicas', whose well was already at
+VDD; with the pair in a VDD well as well, the P side came out about 8 % strong.
+Attempts with the P sense tail XMP09 alone (ten fingers, w in um; gmt_flat at tt, 100/150/200 uA/V):
+97: 3.01, 2.81, 3.03 % with gmT's level kept (-0.6 % at tt), worse than the 2.09 to 2.51 % before; 100:
+2.57 to 2.68 %, and gmT 1.5 to 2.3 % lower at 27 C (nominal codes 14 at ss_cold, 15 at ff_hot_reshigh,
+where samples already run out of codes); 103: 2.14 to 2.33 % but gmT 2.3 to 3.3 % lower. The N pair alone
+holds gmT's level with Rref and the N sense ratio, so levelling the P side against it alone moved the mean.
+Fix: both sense tails, P at 1/4 (ten of MP03's forty fingers) and N at 1.02/4 (w 24.5); gmt_flat 1.90 to
+2.03 % at tt, 2.96 to 3.24 % at ss_cold, 1.42 to 1.65 % at ff_hot, 2.99 to 3.22 % at ss_cold_reslow, 1.49
+to 1.83 % at ff_hot_reshigh (ff_hot 200 uA/V 1.42 against 1.35 before; every other corner and code lower);
+gmT at 27 C within -0.6 to -0.3 % of before, the nominal codes unchanged (8, 13, 2, 1, 14). N at 1.017/4
+and 1.025/4 gave 1.36 to 3.07 % and 1.48 to 3.41 % over the five corners.
+
+## The margins bench read the P pair's margin with its probe's body at the source
+
+Seen after the P pair's well went to VDD: the bench's copy of MP01 (XPROBEP, for its Vdsat) still had its
+body on its source, and read 222.3 mV over Vdsat at 0.05 V, ff_hot_reshigh, against 340.9 mV with the body at
+VDD (Vsd 400 mV, Vdsat 60 mV); the row's figure did not move, since the N pair at VDD-0.05 V (181.0 mV) is
+the lesser.
+Cause: a probe copies a drawn device's terminals; its body had not followed the well.
+Fix: XPROBEP's body at VDD; the model bench's P-pair noise device likewise.
+
+## trim_err 5.59 % at ff_hot_reshigh once the pairs were drawn again
+
+Seen in signoff sim trim (five corners, 20 samples) on the tree with every P well at VDD and the sense tails
+at 1/4 and 1.02/4: trim_err 5.59 % at ff_hot_reshigh sample 16 (code 15, untrimmed -18.2 %), against 4.23 %
+(ss_cold_reslow sample 14) before; review_r1_trimmed_flatness 4.49 % (6.23 before).
+Cause: the new well ties changed Magic's numbering of the pairs' twelve devices, so every sample drew their
+mismatch anew; the circuit change itself moved gmT at 27 C by -0.6 to -0.3 %. With the extracted devices
+put back in the old order the same tree gave trim_err 4.03 % (ss_cold_reslow sample 14) and offset sigma at
+tt 1.13 to 1.55 mV (1.36 to 1.61 mV on the new draws, 1.16 to 1.54 before). The trim's codes reach down to
+gmT 15 % low, and the new draws put ff_hot_reshigh's samples from -9.0 to -18.2 % at code 8.
+What was tried: Rs 84.8 kOhm in place of 85.8 (gmT 1.2 % higher, the centre that the new draws' codes and
+range offsets predict), on a copy: trim_err 4.44 % at ff_hot_reshigh sample 16; not taken into this change,
+which leaves rref alone. As the trim_err note above says, the margin stays thin while the loop's mismatch
+sigma is near 3.3 %.
