@@ -16,7 +16,8 @@ gmT = 4/Rref divided by tanh(x)/x, x = V_AB/(2 n Ut), which the reference string
 ```
  INP,INN -+-> pairs (MN01/02, MP01/02) --DN,DP--> fold --GP,GN--> classab / output --> OUT
           |     ^ tails (VBN, VBP)                  (0 V probes at DN1, DN2, DP1, DP2)
-          |       fold: the tails' currents returned from VBN, VBP; miller: OUT to DN1, DP1 (cascoded Miller)
+          |       returns: the tails' currents, through replicas of the pairs, back into DN and DP
+          |       output: OUT to DN1, DP1 (cascoded Miller); fold_res: the mirror's degeneration
           +-> sense replicas --> gm_sense --> converter replicas MN19/20, MP19/20 (A-B), dyn_bias
                                              comparator MP26..29 <-- comp_bias (Ib, PTAT dV), rref (C-D)
                                              comp_sum (dominant node P, clamp) --> VBN, VBP
