@@ -15,8 +15,10 @@ import numpy as np
 # levels together raised gmT about 4 %, 2 % more than 82.3 kOhm took back (trim_err 6.14 % at
 # ss_cold_reslow in the clean-clone run of c6c3b8c, whose sample codes predicted 4.2 % at 84.0);
 # 85.8 kOhm once the test-mode devices redrew the samples and the longer sense diodes raised gmT
-# 2.5 %: the five corners' samples, each given its nearest code again, predicted 4.2 % at worst
-RS = 85.8e3
+# 2.5 %: the five corners' samples, each given its nearest code again, predicted 4.2 % at worst;
+# 84.8 kOhm once the P pair's well went to VDD and the pairs were drawn again: the crossed corners'
+# means, +19.2 % and -13.8 % untrimmed (codes 1.55 and 14.40), sat 1.55 and 0.60 codes from the ends
+RS = 84.8e3
 
 # trim law: tap k at RS / (1 + STEP (k - 8))
 STEP = 0.025
