@@ -31,10 +31,11 @@ XMNCASCODE2 GN CASN DP1 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=1
 
 * NMOS mirror, diode taken at the cascode drain (low-voltage cascoded mirror), degenerated
 * carries about 22 uA; its 1/f noise was 94 % of the in-band input noise (design review R14)
-* W/L 480 in weak inversion, 750 um2; L = 1.25 is the longest the MIRRORGATE pole allows (L = 1.5: 0.1 %
-* settling 455 ns at tt, VDD-0.1 V); gm about 3.6 gmT, so each source's resistor does the quieting
-XMNMIRROR1 DP2 MIRRORGATE MS2 VSS sky130_fd_pr__nfet_01v8 w=600 l=1.25 nf=30 ad=87 as=101 pd=609 ps=650
-XMNMIRROR2 DP1 MIRRORGATE MS1 VSS sky130_fd_pr__nfet_01v8 w=600 l=1.25 nf=30 ad=87 as=101 pd=609 ps=650
+* W/L 600 in weak inversion, gm about 3.6 gmT, so its source resistors (cell fold_res) do the quieting;
+* with them MIRRORGATE's impedance is about (1 + gm R)/gm, so area costs margin: L = 1.5 and 1.25 over
+* 4.5 kOhm settled in 455 and 320 ns (tt, VDD-0.1 V), L = 1 over 6.5 kOhm in 339
+XMNMIRROR1 DP2 MIRRORGATE MS2 VSS sky130_fd_pr__nfet_01v8 w=600 l=1 nf=30 ad=87 as=101 pd=609 ps=650
+XMNMIRROR2 DP1 MIRRORGATE MS1 VSS sky130_fd_pr__nfet_01v8 w=600 l=1 nf=30 ad=87 as=101 pd=609 ps=650
 * sources MS1, MS2 on the resistor array (cell fold_res)
 
 * bias sources, 2.5 uA each (one quarter unit of the fold source)
@@ -48,8 +49,8 @@ XMPBIAS2 FLOATN BFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 
 * device adds the mirror's Vds (about 0.1 V), which follows its Vdsat over temperature
 XMNCASBIAS CASN CASN CASNLOW VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=5 as=5 pd=21 ps=21
 * test mode: the low devices' sources switch from the normal W to a quarter of it (W/L 2 against 19
-* for the PMOS), which lifts DP to 0.18 V and VDD-DN to 0.23 V at tt, 27 C; more squeezes the P pair
-* at 0.05 V on the ff process and spreads the reading over corners. The switches sit in the sources, where
+* for the PMOS), which lifts DP from 0.24 to 0.28 V at tt, 27 C (0.18 V before the mirror was degenerated)
+* and VDD-DN to 0.23 V; more spread the reading over corners. The switches sit in the sources, where
 * 47 Ohm in series with 23 kOhm of triode moves DP by 0.1 mV; switched gates slowed every
 * operating point by half again.
 XMNCASLOW CASNLOW CASN SWN0 VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
@@ -80,7 +81,7 @@ XMPCASBIAS CASP CASP CASPHIGH VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=3 ad=11.
 * floating source NMOS stack: mirror replica (density and resistor drop of the mirror) under a quarter
 * of MNFLOAT
 XMNFLOATBIAS FLOATN FLOATN FLOATNLOW VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-XMNMIRRORBIAS FLOATNLOW FLOATNLOW RB3 VSS sky130_fd_pr__nfet_01v8 w=60 l=1.25 nf=3 ad=11.6 as=15.8 pd=81.2 ps=81.6
+XMNMIRRORBIAS FLOATNLOW FLOATNLOW RB3 VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=11.6 as=15.8 pd=81.2 ps=81.6
 
 * floating source PMOS stack: output PMOS replica (1/24, as in classab) over a quarter of MPFLOAT
 XMPOUTBIAS FLOATPHIGH FLOATPHIGH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=12 pd=24.6 ps=49.5

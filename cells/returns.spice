@@ -19,7 +19,7 @@ XMPCOPY2 DN2 NCOPY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 a
 
 * P side: half of MP03, the same 10 um fingers and L, Ip out of DP1 and out of DP2
 XMPCOPYP PX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=4 nf=20 ad=29 as=32 pd=220 ps=240
-* W/L 67 over 6.8 kOhm: gm R about 1.4 at 7.5 uA quiets them 2.4 times; 0.05 V at 0.05 V of common
+* W/L 67 over 10 kOhm: gm R about 1.7 at 7.5 uA quiets them 2.7 times; 0.08 V at 0.05 V of common
 * mode and 150 uA/V; four times the area (a slower PCOPY) gave 588 ns of 0.1 % settling at tt
 XMNCOPYD PCOPY PCOPY CS0 VSS sky130_fd_pr__nfet_01v8 w=100 l=1.5 nf=10 ad=14.5 as=16 pd=106 ps=116
 XMNCOPY1 DP1 PCOPY CS1 VSS sky130_fd_pr__nfet_01v8 w=100 l=1.5 nf=10 ad=14.5 as=16 pd=106 ps=116
@@ -34,8 +34,8 @@ XMPREP1 PCOPY INP PX VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=24 ad=70 as=71
 XMPREP2 PCOPY INN PX VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=24 ad=70 as=71 pd=530 ps=540
 
 * copy degeneration
-XRCOPYD CS0 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
-XRCOPY1 CS1 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
-XRCOPY2 CS2 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
+XRCOPYD CS0 VSS VSS sky130_fd_pr__res_high_po w=2 l=60
+XRCOPY1 CS1 VSS VSS sky130_fd_pr__res_high_po w=2 l=60
+XRCOPY2 CS2 VSS VSS sky130_fd_pr__res_high_po w=2 l=60
 
 .ends returns
