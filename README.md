@@ -6,7 +6,9 @@ It buffers electrode signals whose common mode wanders across the supply and dri
 capacitor, so its bandwidth and phase margin stay put as the common mode moves. gmT is programmable to
 100, 150 or 200 uA/V by a 2-bit range code and trimmed in 2.5 % steps by a 4-bit trim code.
 
-The input stage is a pair of complementary lvt pairs. Their gmT is held by the improved transconductance
+The input stage is a pair of complementary lvt pairs, the P pair in an n-well at VDD so that the fold's
+NMOS mirror below it has room for its degeneration, which keeps the in-band input noise low (row
+review_r14_lf_noise, below). Their gmT is held by the improved transconductance
 feedback loop (Dai et al., "1-V Low-Power Programmable Rail-to-Rail Operational Amplifier With Improved
 Transconductance Feedback Technique", Section III): quarter-scale diode-connected replicas of both pairs
 form a gmT-to-R converter between nodes A and B, a resistive comparator checks it against the reference
@@ -43,8 +45,9 @@ gmT = 4/Rref divided by tanh(x)/x, x = V_AB/(2 n Ut), which the reference string
 ## Production trim
 
 A tester reaches gmT through the test mode. With TEST high the output devices are held off, GP and GN
-are joined to OUT, and the fold's level shifters move DP and VDD-DN up (to about 0.18 V and 0.23 V in an
-operating point run by hand at tt, 27 C, on the cells of commit b1bf5ae) so that the fold loses less of the signal current. The tester holds OUT at VDD/2, sweeps the common
+are joined to OUT, and the fold's level shifters move DP and VDD-DN up (DP from 0.24 to 0.28 V, VDD-DN from
+0.11 to 0.23 V, in an operating point run by hand at tt, 27 C, 150 uA/V, on the cells of commit bef537a) so
+that the fold loses less of the signal current. The tester holds OUT at VDD/2, sweeps the common
 mode from 0.05 V to VDD-0.05 V in 0.17 V steps at 150 uA/V and code 8, reads dIout/dVid at each point
 from a 0.4 mV differential step, and takes the mean. It then picks the code nearest to 150 uA/V times
 reading_ratio, the mean ratio of that reading to gmT at the pairs' drains on nominal parts at the five
