@@ -931,3 +931,23 @@ None was taken: none meets 2 % at ff_hot. Meeting it needs more of VDD-GP at ff_
 output device (a regular-Vt MPOUT, with its class-AB replicas and test-mode pass devices), which is also the
 lever left for the second-stage gain (row review_f8_second_stage); with that, a cascode bias that tracks
 MPOUT's Vsg gives the room at the other corners.
+
+## Closed-loop bandwidth 8.1 to 8.6 % off over common mode once the fold was quiet (R10)
+
+Seen in the clean-clone run of commit bef537a: review_r10_bw_spread 8.40 % at tt, 8.63 % at ff_hot and 8.07 %
+at ss_cold_reslow against 8 (19.4 % at ff_hot before the quiet fold); at each the low point was 0.1 V (tt:
+closed-loop -3 dB 3.73 MHz against 4.09 to 4.20 elsewhere, phase margin 78.0 deg against 69 to 75).
+Cause: at 0.1 V only the P pair is on and all of its signal enters DP1, while at the top half of the N
+pair's goes through the mirror; with the same capacitance on DN1 and DP1 the loop at 0.1 V kept the most
+margin and the slowest closed loop.
+Attempts, each on a copy (signoff sim of the spread bench, 150 uA/V, the corner's trimmed code):
+- capacitors 2.6 pF on DN1 and 3.8 on DP1 (6.4 pF in all, as before): 7.22 % at tt, 7.27 % at ff_hot,
+  0.1 % settling 333 and 415 ns;
+- both zero resistors from 3.2 to about 4.2 kOhm: 8.02 % at tt, about 3 deg more margin at every common
+  mode and 0.1 % settling 350 ns against 339;
+- capacitors 2.2 pF on DN1 and 4.2 on DP1: 2.65 to 6.57 % over the five corners.
+Fix: the last, in cells/output.spice. With it, by signoff sim at the five corners (spread, follower, step,
+noise, margins; aol at tt): UGF spread 3.50 to 6.28 %, review_r12_settling 423 ns at ff_hot_reshigh, UGF 2.38
+MHz at ff_hot_reshigh VDD-0.1 V (2.40 before), phase margin 60.3 deg at ff_hot; the capacitors move no DC
+point. A 2.4/4.0 split had once left a slow doublet (842 ns at tt, VDD-0.3 V, cascoded Miller note above);
+that was the tails' share, which the pair-current returns took out (262 ns there now).
