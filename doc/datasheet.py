@@ -625,6 +625,17 @@ def png(figure, name, title):
     return buffer.getvalue()
 
 
+def finished_png(figure, name, title):
+    """A plot's run name at its foot, laid out, as PNG bytes; the figure is closed."""
+    import matplotlib.pyplot as plt
+
+    figure.text(0.01, 0.005, name, fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    data = png(figure, name, title)
+    plt.close(figure)
+    return data
+
+
 def corner_colours(corners):
     return dict(zip(corners, ("black", "tab:blue", "tab:red", "tab:cyan", "tab:orange", "tab:green")))
 
@@ -655,11 +666,7 @@ def plot_gm(curves, corners, flat_limit, name):
     bottom.set_xlabel("common mode (V)")
     for axes in (top, bottom):
         axes.grid(True, linewidth=0.3)
-    figure.text(0.01, 0.005, name, fontsize=7, color="grey")
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    data = png(figure, name, "bulrail gmT over common mode")
-    plt.close(figure)
-    return data
+    return finished_png(figure, name, "bulrail gmT over common mode")
 
 
 def plot_bode(curves, corners, margin, name):
@@ -690,11 +697,7 @@ def plot_bode(curves, corners, margin, name):
     bottom.text(lowest, margin - 180, f" {number(margin)} deg margin", fontsize=7, color="grey", va="bottom")
     for axes in (top, bottom):
         axes.grid(True, which="both", linewidth=0.3)
-    figure.text(0.01, 0.005, name, fontsize=7, color="grey")
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    data = png(figure, name, "bulrail follower loop gain")
-    plt.close(figure)
-    return data
+    return finished_png(figure, name, "bulrail follower loop gain")
 
 
 def plot_trim(trim, corners, trim_limit, name):
@@ -723,11 +726,7 @@ def plot_trim(trim, corners, trim_limit, name):
     for axes in (left, right):
         axes.set_xticks(range(len(corners)), corners, rotation=30, fontsize=8, ha="right")
         axes.grid(True, linewidth=0.3)
-    figure.text(0.01, 0.005, name, fontsize=7, color="grey")
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    data = png(figure, name, "bulrail gmT error before and after trim")
-    plt.close(figure)
-    return data
+    return finished_png(figure, name, "bulrail gmT error before and after trim")
 
 
 def plot_settling(spread, corners, limit, name):
@@ -748,11 +747,7 @@ def plot_settling(spread, corners, limit, name):
     axes.set_ylabel("0.1 % settling (ns)")
     axes.set_title("follower 0.1 % settling against common mode", fontsize=10)
     axes.grid(True, linewidth=0.3)
-    figure.text(0.01, 0.005, name, fontsize=7, color="grey")
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    data = png(figure, name, "bulrail settling against common mode")
-    plt.close(figure)
-    return data
+    return finished_png(figure, name, "bulrail settling against common mode")
 
 
 def plot_noise(noise, corners, limit, name):
@@ -775,11 +770,7 @@ def plot_noise(noise, corners, limit, name):
     axes.set_title(f"follower input noise, {RANGE_CODES[1]} uA/V, code 8, common mode {cm_text(NOISE_CM)}",
                    fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
-    figure.text(0.01, 0.005, name, fontsize=7, color="grey")
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    data = png(figure, name, "bulrail input noise density")
-    plt.close(figure)
-    return data
+    return finished_png(figure, name, "bulrail input noise density")
 
 
 # --- the document ---
