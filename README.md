@@ -168,7 +168,8 @@ signoff/pending with their causes and attempts in the design failures document:
 
 That run took 13 min 56 s on 8 cores and ended SIGNOFF OPEN for bulrail, on the pending rows alone, and
 SIGNOFF PASS for pairs, comparator and rref. Pinned to two cores (`taskset -c 0,1 bash .ci/run`), a clean clone
-of the commit that added these tables (the same circuits and benches) has not been timed yet.
+of commit 818b4db, which added these tables to the same circuits and benches, took 44 min 0 s with every
+figure the same.
 
 The [datasheet](doc/datasheet.md) gives every row's minimum, typical and maximum figure over the five corners
 with its source, the trim and drift tables and the main curves, generated from the sign-off run that it names.
