@@ -45,14 +45,15 @@ XMPBIAS2 FLOATN BFOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 
 * NMOS cascode bias: self-cascode, a diode at the cascode current density over a narrow device on
 * the same gate in its linear region, over a resistor that drops what the mirror's resistors drop
 * (nine times the resistance at a ninth of the current, RB0 to RB3 in cell fold_res), so DP follows
-* the resistor corner; the triode
-* device adds the mirror's Vds (about 0.1 V), which follows its Vdsat over temperature
+* the resistor corner; the triode device adds the mirror's Vds (about 0.1 V), which follows its Vdsat
+* over temperature
 XMNCASBIAS CASN CASN CASNLOW VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=5 as=5 pd=21 ps=21
 * test mode: the low devices' sources switch from the normal W to a quarter of it (W/L 2 against 19
 * for the PMOS), which lifts DP from 0.24 to 0.28 V at tt, 27 C (0.18 V before the mirror was degenerated)
 * and VDD-DN to 0.23 V; more spread the reading over corners. The switches sit in the sources, where
 * 47 Ohm in series with 23 kOhm of triode moves DP by 0.1 mV; switched gates slowed every
 * operating point by half again.
+* W/L 2.3: the mirror's Vds 95 to 107 mV at tt, 200 uA/V, over its 6.5 kOhm
 XMNCASLOW CASNLOW CASN SWN0 VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
 XMNCASLOWS SWN0 TESTB RB0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMNCASLOWT CASNLOW CASN SWT0 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 nf=1 ad=0.17 as=0.17 pd=1.8 ps=1.8

@@ -898,7 +898,9 @@ gmT 15 % low, and the new draws put ff_hot_reshigh's samples from -9.0 to -18.2 
 Fix: Rs 84.8 kOhm in place of 85.8 (gmT 1.2 % higher), the centre at which the crossed corners' untrimmed
 means, +19.2 % at ss_cold_reslow and -13.8 % at ff_hot_reshigh, sit equally far from the ends of the trim
 range; the tester's target regenerated (`make test-target`). On a copy before the fold's resistors went in:
-4.44 % at ff_hot_reshigh sample 16. In the clean-clone run of commit bef537a, with the quiet fold: 4.85 % at
+4.44 % at ff_hot_reshigh sample 16. The clean-clone run of the first quiet-fold tree, with the fold's
+resistors and Rs still at 85.8 kOhm, read 5.89 % at ff_hot_reshigh sample 16; its untrimmed means
+(+19.2 % at ss_cold_reslow, -13.8 % at ff_hot_reshigh) set the value. In the clean-clone run of commit bef537a, with the quiet fold: 4.85 % at
 ff_hot_reshigh sample 16, met with 0.15 % to spare. As the trim_err note above says, the margin stays thin
 while the loop's mismatch sigma is near 3.3 %.
 
@@ -908,9 +910,10 @@ Seen in the clean-clone run of commit bef537a, with the P pair's well at VDD and
 review_r2_fold_loss 5.3 to 11.5 % (worst ss_cold_reslow, 200 uA/V; 13.4 % at ff_hot before). The gm bench's
 table splits it by common mode: where the P pair works alone (0.05 to 0.3 V) the loss is 1.0 to 1.3 % at
 every corner, so the headroom cured the P pair's path; where the N pair works alone it reaches 5.3 to 11.5 %.
-Cause: the N pair's signal current divides at DN1 and DN2 between the PMOS cascode (gm + gmb about 0.47 mS
-at tt) and the conductances on those nodes, the fold sources' 34 uS and the pair-current returns' N copies'
-15 uS (operating point at tt, 1.6 V, 150 uA/V): both sit at VDD-DN of 0.11 V, near the edge of saturation.
+Cause: the N pair's signal current divides at DN1 and DN2 between the PMOS cascode (gm + gmb 0.46 mS) and
+the conductances on those nodes, the fold sources' 35 uS and the pair-current returns' N copies' 9 uS (13 uS
+at 200 uA/V); operating point of the follower at tt, 1.6 V, 150 uA/V, run by hand on the tree of commit
+dab4797 (schematic cells). Both sit at VDD-DN of 0.115 V, near the edge of saturation.
 VDD-DN is set by the PMOS cascode bias, and at ff_hot it can't grow: MPOUT's Vsg leaves VDD-GP at 0.27 V for
 the source and the cascode together, and the cascodes are 54.8 mV over Vdsat at ff_hot_reshigh against the
 row's 50.
@@ -951,3 +954,13 @@ noise, margins; aol at tt): UGF spread 3.50 to 6.28 %, review_r12_settling 423 n
 MHz at ff_hot_reshigh VDD-0.1 V (2.40 before), phase margin 60.3 deg at ff_hot; the capacitors move no DC
 point. A 2.4/4.0 split had once left a slow doublet (842 ns at tt, VDD-0.3 V, cascoded Miller note above);
 that was the tails' share, which the pair-current returns took out (262 ns there now).
+
+## The model bench crashed once the fold mirror's sources left VSS
+
+Seen in the clean-clone run of the first quiet-fold tree: row model_agree could not be judged: the model
+bench stopped with an error.
+Cause: benches/model.py found the fold mirror's noise device by its terminals, drain DP1 and source VSS;
+with the mirror over its resistors (cell fold_res) its source is MS1, so no device matched.
+Fix: the mirror is found between DP1 and MS1, at the fold source's current, and its noise device carries its
+source resistor, read from fold_res's netlist (resistor_line); model_agree 1.30 % at ss_cold in the
+clean-clone run of commit c7edb10, and the noise model within -5.9 to -10.5 % of .noise at 10 kHz.
