@@ -2,7 +2,6 @@
 
 import os
 import sys
-from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -26,35 +25,6 @@ def loop(head, rng, code, cm, label):
     return values["ugf_mhz"], values["pm_deg"]
 
 
-def loops(head, code, cm, label):
-    """(UGF in MHz, phase margin in degrees) by range code, of the follower loop at one common mode, in one
-    ngspice run: the deck's analysis once a range code, after alterparam and reset.
-
-    Each range code's loop-gain table (frequency, loop_db, loop_deg) is kept as LABEL{rng}.dat in the run folder.
-    """
-    text = spicerun.deck("follower.sp", {"trim": code, "cm": cm}, head)
-    if ".control\n" not in text or "wrdata bode.dat" not in text:
-        raise ValueError("follower deck: no control section with its loop-gain table")
-    start, end = text.index(".control\n") + len(".control\n"), text.index(".endc")
-    body = text[start:end]
-    blocks = [f"alterparam rng={rng}\nreset\n" + body.replace("wrdata bode.dat", f"wrdata {label}{rng}.dat")
-              for rng in trim.NOMINAL_US]
-    printed = spicerun.run_printed(text[:start] + "".join(blocks) + text[end:], label)
-
-    # one ugf_mhz and pm_deg a range code, in order
-    found = {}
-    for name in ("ugf_mhz", "pm_deg"):
-        values = [value for key, value in printed if key == name]
-        if len(values) != len(trim.NOMINAL_US):
-            raise RuntimeError(f"{label}: {len(values)} values of {name} printed, {len(trim.NOMINAL_US)} expected")
-        found[name] = values
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for rng in trim.NOMINAL_US:
-        if not (folder / f"{label}{rng}.dat").is_file():
-            raise RuntimeError(f"{label}: no loop-gain table {label}{rng}.dat written")
-    return {rng: (ugf, pm) for rng, ugf, pm in zip(trim.NOMINAL_US, found["ugf_mhz"], found["pm_deg"])}
-
-
 def main():
     # trim at 27 C and 1.8 V on this part, as production does
     _, code = trim.trim(spicerun.header(temp=trim.TRIM_TEMP, vdd=trim.TRIM_VDD))
@@ -62,9 +32,10 @@ def main():
 
     # follower loop gain at this corner and common mode, at every range code
     cm = os.environ.get("SIGNOFF_CM", "vdd/2")
-    found = loops(spicerun.header(), code, cm, "follower")
+    found = spicerun.per_code("follower.sp", {"trim": code, "cm": cm}, spicerun.header(), "follower",
+                              ("ugf_mhz", "pm_deg"), trim.NOMINAL_US, table="bode.dat")
     for rng, nominal in trim.NOMINAL_US.items():
-        ugf, pm = found[rng]
+        ugf, pm = found[rng]["ugf_mhz"], found[rng]["pm_deg"]
         print(f"pm_{int(nominal)}_deg = {pm:.4f}")
         print(f"pm_deg = {pm:.4f}")
         if rng == trim.TRIM_RANGE:

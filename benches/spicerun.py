@@ -90,3 +90,37 @@ def run_printed(text, label):
         if match:
             printed.append((match.group(1).lower(), float(match.group(2))))
     return printed
+
+
+def per_code(name, params, head, label, names, codes, table=None):
+    """A bench deck's analyses once for each range code in one ngspice run, after alterparam and reset, so
+    the kit's models are read once. Returns {code: {name: value}} from the values printed in order; each of
+    names must be printed once a code.
+
+    Where the deck writes table with wrdata, each code's table is kept as LABEL{code}.dat in the run folder.
+    """
+    text = deck(name, params, head)
+    if ".control\n" not in text or ".endc" not in text:
+        raise ValueError(f"{name}: no control section")
+    if table is not None and f"wrdata {table}" not in text:
+        raise ValueError(f"{name}: no table {table} written")
+    start, end = text.index(".control\n") + len(".control\n"), text.index(".endc")
+    body = text[start:end]
+    blocks = [f"alterparam rng={code}\nreset\n" + (body if table is None else
+                                                     body.replace(f"wrdata {table}", f"wrdata {label}{code}.dat"))
+              for code in codes]
+    printed = run_printed(text[:start] + "".join(blocks) + text[end:], label)
+
+    # one value of each name a code, in order
+    found = {code: {} for code in codes}
+    for key in names:
+        values = [value for printed_name, value in printed if printed_name == key]
+        if len(values) != len(codes):
+            raise RuntimeError(f"{label}: {len(values)} values of {key} printed, {len(codes)} expected")
+        for code, value in zip(codes, values):
+            found[code][key] = value
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    missing = [code for code in codes if table is not None and not (folder / f"{label}{code}.dat").is_file()]
+    if missing:
+        raise RuntimeError(f"{label}: no table {label}{missing[0]}.dat written")
+    return found
