@@ -44,9 +44,9 @@ XMN54 VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.6 
 * pole under 1 MHz, too near the loop's crossover
 XML1 X1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=8 pd=16.6 ps=34
 XML2 P X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=8 pd=16.6 ps=34
-* Cgm to VDD, since MP25 reads P against VDD; 12.8 pF puts the crossover near 100 kHz with V_AB at
-* 55 mV (8.5 pF left 40 deg at ff_hot once the sense diodes were four times the area)
-XCGM VDD P sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+* Cgm to VDD, since MP25 reads P against VDD; 16 pF for 53 deg at ff_hot, 100 uA/V, trim 2, where the
+* crossover sits nearest the sense diodes' pole
+XCGM VDD P sky130_fd_pr__cap_mim_m3_1 w=89.4 l=89.4
 
 * tail control: MP25 steers the clamp current against a replica of P's balance level
 * the clamp is Ib, so the tails can never exceed 4 Ib

@@ -38,6 +38,8 @@ SETTLING_ROW = "review_r12_settling"  # the settling plot's
 BODE_ROW = "ugf"  # its common modes are the Bode plot's
 BODE_RANGE = 1  # 150 uA/V, the ugf row's range code
 BODE_COLUMNS = ["frequency", "loop_db", "loop_deg"]
+GMLOOP_ROW = "gm_loop_pm"  # its common modes are the gm-loop table's
+GMLOOP_KEYS = ("trim_code",) + tuple(f"pm_{nominal}_deg" for nominal in RANGE_CODES.values())
 NOISE_ROW = "review_r14_lf_noise"  # its band's rms is the noise plot's
 NOISE_CM = "vdd/2"  # the noise plot's common mode, one of that row's
 NOISE_COLUMNS = ["frequency", "density_nv"]
@@ -66,7 +68,7 @@ TITLES = {
     "trim_err": "mean gmT error after the one trim, 20 samples a corner",
     "ugf": "follower unity-gain frequency, 150 uA/V",
     "pm": "follower phase margin, every range code",
-    "gm_loop_pm": "gm-control loop phase margin",
+    "gm_loop_pm": "gm-control loop phase margin, every range code",
     "offset_sigma": "input offset sigma, untrimmed, 30 samples",
     "idd": "supply current, 150 uA/V",
     "overlap": "common-mode overlap of the two pairs",
@@ -226,6 +228,31 @@ def read_drift(folder, corners):
         figures = single_figures(log, ("trim_code",) + DRIFT_KEYS)
         drift[corner] = figures
     return drift
+
+
+def read_gmloop(folder, corners, common_modes):
+    """The gmloop bench at every corner and common mode: corner -> {"code": trim code, "least": {nominal:
+    (least phase margin over the common modes, its common mode)}}."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DataError(f"{folder}: no such folder (no gmloop bench in this run)")
+    found = {}
+    for corner in corners:
+        codes = set()
+        least = {}
+        for cm in common_modes:
+            figures = single_figures(folder / cm_folder(corner, cm) / "command.log", GMLOOP_KEYS)
+            codes.add(figures["trim_code"])
+            for nominal in RANGE_CODES.values():
+                margin = figures[f"pm_{nominal}_deg"]
+                if nominal not in least or margin < least[nominal][0]:
+                    least[nominal] = (margin, cm)
+        if len(codes) != 1:
+            listed = ", ".join(f"{code:g}" for code in sorted(codes))
+            raise DataError(f"{folder}: corner {corner} was trimmed to codes {listed} at its common modes; one "
+                            "code a corner expected")
+        found[corner] = {"code": int(codes.pop()), "least": least}
+    return found
 
 
 def read_budget(folder, corners):
@@ -992,6 +1019,21 @@ def write_sheet(context):
             "crossed corners; the grey lines mark 0 dB and the phase of the specification's least margin.", "",
             "![Follower loop gain and phase at three common modes](datasheet_bode.png)", ""]
 
+    # gm-control loop by range code
+    gmloop = context["gmloop"]
+    out += ["## gm-control loop", "",
+            f"The gmloop bench of the {name} opens the gm-control loop at its dominant node, at common modes "
+            f"{context['gmloop_cms']}, after trimming the part at 27 C and 1.8 V as production does, and runs "
+            "every range code with that one code. The table gives each range code's least phase margin over "
+            "those common modes, and where it falls, against the specification's "
+            f"{with_unit(number(context['gmloop_limit']), 'deg')} (row {GMLOOP_ROW}).", ""]
+    out += table(["corner", "trim code"] + [f"{nominal} uA/V (deg)" for nominal in RANGE_CODES.values()], [
+        [corner, str(item["code"])] + [f"{number(item['least'][nominal][0])} at {cm_text(item['least'][nominal][1])}"
+                                       for nominal in RANGE_CODES.values()]
+        for corner, item in gmloop.items()
+    ])
+    out.append("")
+
     # settling and bandwidth over common mode
     settling = context["settling_spec"]
     out += ["## Bandwidth and settling over common mode", "",
@@ -1463,6 +1505,12 @@ def build(run, name, readme=README, review=REVIEW, figures=FIGURES):
     common_modes = bode_common_modes(rows)
     bode = read_bode(spec_folder / "follower", (TYPICAL,) + EXTREMES, common_modes)
     print(f"datasheet: {len(bode)} follower loop-gain tables", flush=True)
+    gmloop_spec = row_spec(rows, GMLOOP_ROW, "min")
+    gmloop_cms = [str(cm) for cm in gmloop_spec.get("at", {}).get("cm", [])]
+    if not gmloop_cms:
+        raise DataError(f"{LIMITS}: row {GMLOOP_ROW} names no common modes")
+    gmloop = read_gmloop(spec_folder / "gmloop", corners, gmloop_cms)
+    print(f"datasheet: gm-loop margins at {len(gmloop)} corners", flush=True)
     noise_row = noise_spec(rows)
     noise = read_noise(spec_folder / "noise", (TYPICAL,) + EXTREMES)
     print(f"datasheet: {len(noise)} noise spectra", flush=True)
@@ -1485,6 +1533,9 @@ def build(run, name, readme=README, review=REVIEW, figures=FIGURES):
         "budget": budget,
         "bode_cms": join_words(cm_text(cm) for cm in common_modes),
         "spread": spread,
+        "gmloop": gmloop,
+        "gmloop_cms": join_words(cm_text(cm) for cm in gmloop_cms),
+        "gmloop_limit": gmloop_spec["min"],
         "settling_spec": settling_spec,
         "noise_spec": noise_row,
         "noise": noise,

@@ -713,7 +713,7 @@ def test_the_noise_plot_and_section_are_made_from_the_spectra():
 
 def test_the_full_build_fails_without_the_noise_spectra(tmp_path, monkeypatch, capsys):
     run = fake_run(tmp_path)
-    for reader in ("read_spread", "read_trim", "read_drift", "read_gm", "read_bode"):
+    for reader in ("read_spread", "read_trim", "read_drift", "read_gm", "read_bode", "read_gmloop"):
         monkeypatch.setattr(datasheet, reader, lambda *arguments: {})
     out = tmp_path / "out"
     out.mkdir()
@@ -732,3 +732,66 @@ def test_the_readme_results_show_the_in_band_noise(tmp_path):
     assert status == 0
     assert ("| input noise over 0.5 to 150 Hz at the common-mode ends (review_r14_lf_noise) | <= 4 uVrms | "
             "17.8 uVrms | ff_hot_reshigh 0.05 V | missed, pending |") in readme.read_text()
+
+
+# gm-control loop margins by range code
+
+GMLOOP_CMS = ["0.1", "vdd/2", "vdd-0.1"]
+
+
+def gmloop_run(tmp_path, margins, codes=None):
+    """A gmloop bench folder: margins is (corner, cm) -> (pm at 100, 150, 200 uA/V); codes (corner, cm) -> code."""
+    folder = tmp_path / "gmloop"
+    for (corner, cm), values in margins.items():
+        path = folder / datasheet.cm_folder(corner, cm)
+        path.mkdir(parents=True)
+        lines = ["running trim_reading", f"trim_code = {(codes or {}).get((corner, cm), 8)}", "running gmloop"]
+        for nominal, value in zip((100, 150, 200), values):
+            lines += [f"crossover_{nominal}_khz = 150.000", f"pm_{nominal}_deg = {value:.4f}", f"pm_deg = {value:.4f}"]
+        (path / "command.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+MARGINS = {
+    ("tt", "0.1"): (77.0, 80.4, 82.4),
+    ("tt", "vdd/2"): (55.7, 59.8, 62.4),
+    ("tt", "vdd-0.1"): (73.2, 73.1, 72.8),
+    ("ff_hot", "0.1"): (53.0, 73.3, 76.5),
+    ("ff_hot", "vdd/2"): (53.3, 49.8, 53.6),
+    ("ff_hot", "vdd-0.1"): (49.9, 57.2, 60.8),
+}
+
+
+def test_gmloop_margins_are_read_per_code_with_their_least_common_mode(tmp_path):
+    print("gmloop: least margin a range code over three common modes, two corners")
+    found = datasheet.read_gmloop(gmloop_run(tmp_path, MARGINS), ("tt", "ff_hot"), GMLOOP_CMS)
+    assert found["tt"]["code"] == 8
+    assert found["tt"]["least"] == {100: (55.7, "vdd/2"), 150: (59.8, "vdd/2"), 200: (62.4, "vdd/2")}
+    # the least falls at a different common mode for each code, first, middle and last
+    assert found["ff_hot"]["least"] == {100: (49.9, "vdd-0.1"), 150: (49.8, "vdd/2"), 200: (53.6, "vdd/2")}
+
+
+def test_gmloop_margins_take_the_least_in_either_order(tmp_path):
+    flipped = {key: values for key, values in MARGINS.items() if key[0] == "tt"}
+    flipped[("tt", "0.1")], flipped[("tt", "vdd/2")] = MARGINS[("tt", "vdd/2")], MARGINS[("tt", "0.1")]
+    found = datasheet.read_gmloop(gmloop_run(tmp_path, flipped), ("tt",), GMLOOP_CMS)
+    assert found["tt"]["least"][100] == (55.7, "0.1")
+
+
+def test_a_missing_gmloop_log_or_figure_fails(tmp_path):
+    folder = gmloop_run(tmp_path, MARGINS)
+    with pytest.raises(datasheet.DataError, match="no gmloop bench"):
+        datasheet.read_gmloop(tmp_path / "nothing", ("tt",), GMLOOP_CMS)
+    log = folder / datasheet.cm_folder("ff_hot", "vdd/2") / "command.log"
+    log.write_text(log.read_text().replace("pm_150_deg = 49.8000\n", ""))
+    with pytest.raises(datasheet.DataError, match="pm_150_deg printed 0 times"):
+        datasheet.read_gmloop(folder, ("tt", "ff_hot"), GMLOOP_CMS)
+    log.unlink()
+    with pytest.raises(datasheet.DataError, match="no such file"):
+        datasheet.read_gmloop(folder, ("tt", "ff_hot"), GMLOOP_CMS)
+
+
+def test_gmloop_codes_that_differ_over_common_mode_fail(tmp_path):
+    folder = gmloop_run(tmp_path, MARGINS, codes={("ff_hot", "vdd-0.1"): 3})
+    with pytest.raises(datasheet.DataError, match="codes 3, 8"):
+        datasheet.read_gmloop(folder, ("tt", "ff_hot"), GMLOOP_CMS)

@@ -964,3 +964,27 @@ with the mirror over its resistors (cell fold_res) its source is MS1, so no devi
 Fix: the mirror is found between DP1 and MS1, at the fold source's current, and its noise device carries its
 source resistor, read from fold_res's netlist (resistor_line); model_agree 1.30 % at ss_cold in the
 clean-clone run of commit c7edb10, and the noise model within -5.9 to -10.5 % of .noise at 10 kHz.
+
+## gm-control loop margin 44.6 deg at 100 uA/V and trim code 2, ff_hot
+
+Seen once the gmloop bench ran every range code at the corner's trimmed code (signoff sim of the gmloop
+bench at the five corners, tree of commit ad87a59): 44.57 deg at ff_hot, VDD/2, 100 uA/V, code 2, against the
+row's 45 (49.76 at 150 uA/V and 53.58 at 200 uA/V with the same code; 53.26 at 150 uA/V and code 8, the only
+point that the bench had run before). At ff_hot and 100 uA/V the margin is 43.2 to 44.6 deg from 0.35 V to
+1.63 V of common mode (a deck of eight common modes run by hand); the other corners keep 53.6 deg or more.
+Cause: the sense replicas' diodes in gm_sense (L = 6, four times the area for the trim's mismatch budget)
+place a pole that falls with the pair current, lowest at the low range and trim codes (22 deg of lag at the
+153 kHz crossover, read between SNS and DNS in the same run), while the crossover, set by Cgm at the low
+capacitor corner, stays high at ff_hot.
+Attempts, each on a copy (signoff sim of the gmloop bench at the five corners, then of the start-up, off-state,
+spread, step, follower, noise and tracking benches):
+- a res_high_po in series with Cgm for a lead zero: 10 kOhm gave 49.9 deg, 20 kOhm (zero near 620 kHz)
+  55.0 deg at worst, but with 20 kOhm the faster loop's tail moves reached OUT: review_r12_settling 592 ns at
+  ss_cold (363 before) and review_r8_settling 607 ns at ss_cold, VDD-0.1 V;
+- Cgm from 12.8 to 16 pF (80 to 89.4 um square): 53.3 deg at ff_hot, VDD/2, 100 uA/V (crossover 153 to 125
+  kHz; 52.4 to 53.4 deg from 0.35 V to 1.63 V), 57.0 deg or more elsewhere; review_r12_settling 423.2 ns (423.1
+  before), startup 29.6 us at ss_cold 0.05 V (25.9), review_r13_late_bias_us 63.3 us (61.0), review_r8_slew_up
+  0.670 V/us at ss_cold, VDD-0.1 V (0.722; floor 0.5) and review_r8_slew_down 0.810 V/us (0.750), the other
+  transient rows within 1 % of their figures before.
+Fix: the last, in cells/comp_sum.spice; Cgm moves no DC point, so the rows of the gm, trim, drift and
+margins benches stay as they were.
