@@ -106,6 +106,7 @@ TITLES = {
     "review_r8_slew_down": "falling slew rate",
     "review_r6_noise": "input noise at 10 kHz at the common-mode ends",
     "review_r14_lf_noise": "input noise over 0.5 to 150 Hz at the common-mode ends",
+    "review_l2_ring": "OUT's peak-to-peak after a full-range step and a forced swing",
     "review_r9_start_state": "tail current after start-up against its operating point",
     "review_r9_start_out": "OUT after start-up against its operating point",
     "review_r9_comparator": "comparator headroom",

@@ -211,7 +211,7 @@ signoff/pending, which lists each row, part and fault not yet met or built, with
 | rtl/, tb/ | the code decoder, its self-checking testbench and its power-up test |
 | flow/ | the decoder's OpenROAD flow: the ORFS configuration, its constraints and the script that reads its reports |
 | model/ | the gmT model at the loop's balance, fed by block simulations (benches/model.py) |
-| benches/ | ngspice decks, the gm extractor, the trim procedure, the follower, gm-loop, decoder, model and sensitivity benches, the main job (typical.py), and the configurations of the by-hand runs (crossings, sensitivity) |
+| benches/ | ngspice decks, the gm extractor, the trim procedure, the follower, gm-loop, recovery, decoder, model and sensitivity benches, the main job (typical.py), and the configurations of the by-hand runs (crossings, sensitivity) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | the project's own tests, their cases and the planted faults |
 | doc/ | the design review table (design_review.rst), the design failures and the picture of the drawn core |

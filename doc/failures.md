@@ -988,3 +988,33 @@ spread, step, follower, noise and tracking benches):
   transient rows within 1 % of their figures before.
 Fix: the last, in cells/comp_sum.spice; Cgm moves no DC point, so the rows of the gm, trim, drift and
 margins benches stay as they were.
+
+## A lasting 21 MHz oscillation after a full-range step, reported at ss_cold and not reproduced
+
+Reported from runs outside the project's benches: at ss_cold, 150 uA/V, trim code 13, the follower (the
+whole cell with its decoder, or amp with static code lines) stepped from VDD-0.3 V to 0.3 V with a 2 ns edge
+locked into a 21 MHz oscillation of 1.17 V peak-to-peak, with reltol 1e-4, Gear and steps of at most 0.25 ns.
+What was run here, each by signoff sim on the tree of commit f67a7cf at ss_cold: amp with static codes and
+the whole cell with 5 us supply and IBIAS ramps; reltol 1e-4 with Gear or trapezoidal integration, reltol
+1e-5, default tolerances, abstol 1e-14 with vntol 1e-7, steps of at most 0.1, 0.25, 1 and 2 ns, the SPARSE
+and the KLU solver, extracted and schematic leaves; steps from VDD-0.1 V to 0.1 V, to 0 V from a 1 Ohm
+source, and rising; the same step at ss_cold_reslow and ff_hot_reshigh; ten periods of a zero-mean current of
+0.3 or 1 mA forced into OUT at 15, 21, 25, 30 and 35 MHz, then released. Every run settled: the step rings
+at about 25 MHz for 0.3 to 0.5 us (0.6 V peak-to-peak in the first 100 ns) and OUT is within 0.1 mV of its
+value 2 us after the edge.
+What does oscillate is the follower with a DC current drawn from or pushed into OUT beyond the specified
+load (50 kOhm to VDD/2 carries at most 18 uA): at ss_cold, OUT at 0.3 V (the recovery deck with a DC
+current source added, tree of commit 4fd9485), the step and the forced swing leave OUT still ringing 1.5 us
+later with 100 uA (up to 18 mV peak-to-peak) and locked in an oscillation with 200 uA or more (0.28 to 1.3 V
+peak-to-peak). The output devices' transconductance rises with their
+current, and the Miller loop through Rz, Cc and the cascode's source loses its margin.
+Attempts on the nulling resistors, each on a copy (spread, follower and step benches at the five corners):
+- both at l = 6: review_r12_settling 482 ns at ff_hot_reshigh against 450; not taken;
+- XRZP alone at l = 6: every row held (review_r12_settling 424 ns at ss_cold, pm 59.9 deg), but with 100 uA
+  pushed into OUT the ring after the step grew from 18 to 34 mV; not taken;
+- XRZN alone at l = 6: every row held with review_r12_settling at 445 ns at ss_cold and pm 58.8 deg, and
+  100 uA either way no longer left a ring; 200 uA still oscillated.
+No change was taken: within the specified load the oscillation does not appear, and the one change that
+widened the load margin left review_r12_settling 5 ns from its limit. The recovery bench now runs the
+reported step and the forced swing at every corner (row review_l2_ring); with 1 mA drawn from OUT at tt its
+figure reads 1.33 V, so the bench catches a lasting oscillation.
