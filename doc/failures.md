@@ -1016,5 +1016,6 @@ Attempts on the nulling resistors, each on a copy (spread, follower and step ben
   100 uA either way no longer left a ring; 200 uA still oscillated.
 No change was taken: within the specified load the oscillation does not appear, and the one change that
 widened the load margin left review_r12_settling 5 ns from its limit. The recovery bench now runs the
-reported step and the forced swing at every corner (row review_l2_ring); with 1 mA drawn from OUT at tt its
-figure reads 1.33 V, so the bench catches a lasting oscillation.
+reported step and the forced swing at every corner (row review_l2_ring); with 1 mA drawn from OUT at ss_cold
+its figure reads 1.44 V (signoff sim of the deck with a current source added), so the bench catches a lasting
+oscillation.
