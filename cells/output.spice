@@ -18,14 +18,19 @@ XMNOUT OUT GATEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=0.75 nf=18 ad=20.9 
 * slowest closed loop. Split 3.2 and 3.2 (tt): margin 78.0 to 69.3 deg, bandwidth spread 8.4 %; 2.6 and
 * 3.8: 7.2 %; 2.2 and 4.2: 76.6 to 70.5 deg, 6.6 %. The slow doublet once seen with such a split (842 ns
 * at tt, VDD-0.3 V) was the tails' share, gone with the pair-current returns (262 ns there now).
-* About 3.2 kOhm in series (body 2.6 k, heads 0.6 k): a left-half-plane zero, 11 deg more margin at tt,
-* VDD/2, than with none; 5 kOhm raised the closed loop above -3 dB again near 20 MHz, 4.2 kOhm left the
-* bandwidth spread at 8.0 % (tt) and slowed settling
+* Series resistors (body 325 Ohm a square, heads 0.6 k): a left-half-plane zero, 11 deg more margin at
+* tt, VDD/2, than with none; 5 kOhm raised the closed loop above -3 dB again near 20 MHz, 4.2 kOhm left
+* the bandwidth spread at 8.0 % (tt) and slowed settling.
+* Each resistor also sets a local loop: OUT, Cc, the cascode's source, the output gate. Above 1/(Rz Cc)
+* that loop has two integrators and its crossover rises with the output current, so too large an Rz lets
+* a full-range step lock OUT into a 21 MHz oscillation.
+* 3.2 kOhm, PMOS path
 XRZP OUT COMPP VSS sky130_fd_pr__res_high_po w=1 l=8
-* 2.2 pF, PMOS path; zero near 23 MHz
+* 2.2 pF; zero near 23 MHz
 XCMP COMPP DN1 sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2
-XRZN OUT COMPN VSS sky130_fd_pr__res_high_po w=1 l=8
-* 4.2 pF, NMOS path; zero near 12 MHz
+* 2.55 kOhm, NMOS path: l = 7 oscillates after that step at ss_cold, l = 5 left review_r12_settling at 484 ns
+XRZN OUT COMPN VSS sky130_fd_pr__res_high_po w=1 l=6
+* 4.2 pF; zero near 15 MHz
 XCMN COMPN DP1 sky130_fd_pr__cap_mim_m3_1 w=45.8 l=45.8
 
 * gate pass devices, open in test mode and without IBIAS (CUTH high); GP sits 1 V or more above VSS

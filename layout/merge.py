@@ -7,7 +7,9 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
-NUMBER = re.compile(r"^[-+0-9.eE]+$")
+NUMBER = re.compile(r"^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?$", re.I)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, None: 1.0}
 
 
 def logical_lines(text):
@@ -35,9 +37,12 @@ def split_instance(fields):
 
 
 def number(value, where):
-    if not NUMBER.match(value):
+    """A SPICE number, with its scale suffix (Magic writes ps=2.70336k)."""
+    match = NUMBER.match(value)
+    if not match:
         raise ValueError(f"{where}: parameter value {value!r} is not a number")
-    return float(value)
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALE[suffix]
 
 
 def merge(text, name):
@@ -45,9 +50,10 @@ def merge(text, name):
 
     Magic writes every finger and dummy as a transistor of its own, which doubled the amplifier's
     simulation time. A finger joins a device when model, l, gate, body, per-finger w and the two
-    diffusion nets agree (drain and source in either order). A dummy is a transistor whose drain,
-    gate and source are one net, or a resistor whose two ends are one net. Every capacitance is kept,
-    parallel ones summed.
+    diffusion nets agree (drain and source in either order), so dummies join dummies. A device whose
+    terminals are all one net is dropped: nothing of it reaches a node. A dummy whose body is another
+    net is kept, since Magic writes most of a shared diffusion's area on it. Every capacitance is
+    kept, parallel ones summed.
     """
     lines = logical_lines(text)
     header = [line for line in lines if line.lower().startswith(".subckt")]
@@ -69,7 +75,7 @@ def merge(text, name):
                 if len(nets) != 4:
                     raise ValueError(f"{where}: a transistor with {len(nets)} nets")
                 drain, gate, source, body = nets
-                if drain == gate == source:
+                if drain == gate == source == body:
                     dropped_mos += 1
                     continue
                 nf = number(params.get("nf", "1"), where)
@@ -89,7 +95,7 @@ def merge(text, name):
                     device[mine] += number(params.get(first, "0"), where)
                     device[theirs] += number(params.get(second, "0"), where)
                 continue
-            if len(nets) >= 2 and nets[0] == nets[1]:
+            if len(set(nets)) == 1:
                 dropped_res += 1
                 continue
             others.append(line)
@@ -104,7 +110,7 @@ def merge(text, name):
             continue
         raise ValueError(f"{name}: line {line!r} is neither a device nor a capacitor")
 
-    out = [f"* {name}: Magic's extraction with its fingers merged and its dummies dropped,",
+    out = [f"* {name}: Magic's extraction with its fingers merged and its shorted dummies dropped,",
            "* written by layout/merge.py (generated, never committed)",
            f"* {len(devices)} transistors from {sum(int(d['nf']) for d in devices.values())} fingers, "
            f"{dropped_mos} dummy transistors and {dropped_res} dummy resistors dropped, "

@@ -100,7 +100,8 @@ high).
 <!-- end results-run -->
 
 The drawn leaves (pairs, comparator and rref) are simulated from their extracted views, Magic's netlist
-with each device's fingers merged and all its capacitance kept; the other leaves are schematics with
+with each device's fingers merged and only the devices whose terminals are all one net dropped, so every
+junction area and every capacitance that Magic extracted is kept; the other leaves are schematics with
 estimated wire loads, which is why signoff labels each figure "on the schematic". The drawn leaves also
 pass DRC, LVS and a row of their own on Magic's netlist (signoff/pairs.toml, comparator.toml, rref.toml).
 

@@ -383,9 +383,11 @@ alone was on course for over 80 minutes; the same sample takes 165 s on the sche
 Cause: Magic's netlist carries every finger and dummy as a device of its own (246, 108 and 210 devices
 against 12, 4 and 168) and adds about 1700 equations; a 3-point gm sweep took 15 s of analysis against 7 s.
 Fix: each drawn leaf gets its own extracted view, Magic's netlist with the fingers of each device merged into
-one transistor (w summed, nf the finger count, junction areas summed) and the dummies dropped, with every
-capacitance that Magic extracted kept (layout/merge.py, `make extracted`): 12, 4 and 168 devices again, and
-a gm sweep at tt takes the same 65 s as on the schematics. The amplifier's rows run on these views; each
+one transistor (w summed, nf the finger count, junction areas summed), with every capacitance that Magic
+extracted kept (layout/merge.py, `make extracted`): 15, 4 and 168 devices, and a gm sweep at tt takes the
+same 65 s as on the schematics. The first views also dropped every dummy whose drain, gate and source are
+one net, and with them most of the P side's junctions (section "The merged pairs view dropped the P side's
+dummy junctions"); only devices whose terminals are all one net are dropped now. The amplifier's rows run on these views; each
 leaf is still signed off on Magic's own netlist in its configuration.
 
 ## The first planted layout fault was refused by the layout script
@@ -989,33 +991,67 @@ spread, step, follower, noise and tracking benches):
 Fix: the last, in cells/comp_sum.spice; Cgm moves no DC point, so the rows of the gm, trim, drift and
 margins benches stay as they were.
 
-## A lasting 21 MHz oscillation after a full-range step, reported at ss_cold and not reproduced
+## A lasting 21 MHz oscillation after a full-range step at ss_cold
 
-Reported from runs outside the project's benches: at ss_cold, 150 uA/V, trim code 13, the follower (the
-whole cell with its decoder, or amp with static code lines) stepped from VDD-0.3 V to 0.3 V with a 2 ns edge
-locked into a 21 MHz oscillation of 1.17 V peak-to-peak, with reltol 1e-4, Gear and steps of at most 0.25 ns.
-What was run here, each by signoff sim on the tree of commit f67a7cf at ss_cold: amp with static codes and
-the whole cell with 5 us supply and IBIAS ramps; reltol 1e-4 with Gear or trapezoidal integration, reltol
-1e-5, default tolerances, abstol 1e-14 with vntol 1e-7, steps of at most 0.1, 0.25, 1 and 2 ns, the SPARSE
-and the KLU solver, extracted and schematic leaves; steps from VDD-0.1 V to 0.1 V, to 0 V from a 1 Ohm
-source, and rising; the same step at ss_cold_reslow and ff_hot_reshigh; ten periods of a zero-mean current of
-0.3 or 1 mA forced into OUT at 15, 21, 25, 30 and 35 MHz, then released. Every run settled: the step rings
-at about 25 MHz for 0.3 to 0.5 us (0.6 V peak-to-peak in the first 100 ns) and OUT is within 0.1 mV of its
-value 2 us after the edge.
-What does oscillate is the follower with a DC current drawn from or pushed into OUT beyond the specified
-load (50 kOhm to VDD/2 carries at most 18 uA): at ss_cold, OUT at 0.3 V (the recovery deck with a DC
-current source added, tree of commit 4fd9485), the step and the forced swing leave OUT still ringing 1.5 us
-later with 100 uA (up to 18 mV peak-to-peak) and locked in an oscillation with 200 uA or more (0.28 to 1.3 V
-peak-to-peak). The output devices' transconductance rises with their
-current, and the Miller loop through Rz, Cc and the cascode's source loses its margin.
-Attempts on the nulling resistors, each on a copy (spread, follower and step benches at the five corners):
-- both at l = 6: review_r12_settling 482 ns at ff_hot_reshigh against 450; not taken;
-- XRZP alone at l = 6: every row held (review_r12_settling 424 ns at ss_cold, pm 59.9 deg), but with 100 uA
-  pushed into OUT the ring after the step grew from 18 to 34 mV; not taken;
-- XRZN alone at l = 6: every row held with review_r12_settling at 445 ns at ss_cold and pm 58.8 deg, and
-  100 uA either way no longer left a ring; 200 uA still oscillated.
-No change was taken: within the specified load the oscillation does not appear, and the one change that
-widened the load margin left review_r12_settling 5 ns from its limit. The recovery bench now runs the
-reported step and the forced swing at every corner (row review_l2_ring); with 1 mA drawn from OUT at ss_cold
-its figure reads 1.44 V (signoff sim of the deck with a current source added), so the bench catches a lasting
-oscillation.
+Seen at ss_cold, 150 uA/V, trim code 13: the follower (10 pF parallel 50 kOhm to VDD/2, its source through
+1 kOhm) stepped from VDD-0.3 V to 0.3 V with a 2 ns edge stays in a 21 MHz oscillation of about 1.1 V
+peak-to-peak: row review_l2_ring read 1137 mV against 5 (signoff sim of the recovery bench at ss_cold, on
+the pairs view that keeps the P side's dummy junctions, section "The merged pairs view dropped the P side's
+dummy junctions"). On the view without them the same step rang for 0.3 to 0.5 us and settled; so did every
+run made then on the first report (static and ramped codes, reltol down to 1e-5, Gear, steps of at most
+0.1 to 2 ns, both solvers, schematic leaves, other step sizes and corners, forced swings of 0.3 and 1 mA at
+15 to 35 MHz).
+Cause: SP starts it and the Miller branches hold it. At VDD-0.3 V the P pair is off at ss_cold and SP sits
+at VDD; at the edge SP's 1181 um2 of junction and its dummies' gates discharge through the P pair into DP1
+and DP2, OUT falls faster than it can slew, DP1 swings from 0.24 V to
+1 V and the cascodes leave saturation. Each Miller branch closes a local loop: OUT, XRZN and XCMN, DP1, the
+NMOS cascode, GN, MNOUT (and its mirror on the PMOS side). Above 1/(Rz Cc), 9.5 MHz for XRZN at ss_cold,
+the branch is resistive and that loop has two integrators, GN and OUT; its crossover rises with MNOUT's
+current, so a large swing takes its margin. The same shows in small signal with a DC current sunk at OUT:
+at ss_cold, 0.3 V and 100 uA, the follower's closed-loop response peaks 17.5 dB at 34 MHz with XRZN at
+l = 8, 7.4 dB at l = 6 and not at all at l = 4 (ngspice AC runs of the recovery deck's circuit).
+Attempts, each on a copy with the corrected view: the step alone at ss_cold (the recovery deck's circuit),
+then the follower, spread, step and recovery benches at the five corners (signoff sim):
+- XRZN at l = 7: 866 mV; at l = 6.5: 0.27 mV; XRZP alone at l = 6: 943 mV;
+- XRZN at l = 5: 0.027 mV, but review_r12_settling 484 ns at ff_hot_reshigh against 450;
+- XRZN at l = 4: 0.027 mV, review_r12_settling 497 ns at ff_hot_reshigh;
+- XRZN at l = 6: 0.049 mV, and every row of the four benches held: pm 58.4 deg at ff_hot VDD-0.1 V (59.9
+  with l = 8), ugf 2.37 MHz (2.38), review_r12_settling 421 ns at ss_cold (421 at ff_hot_reshigh),
+  review_r10_bw_spread 7.86 % at tt (8.11 %, a miss, with l = 8 on this view).
+Fix: XRZN at l = 6, 2.55 kOhm nominal (cells/output.spice). At ss_cold the step also settles at 100 and
+200 uA/V, with 100 uA drawn from or pushed into OUT, from VDD-0.1 V to 0.1 V, rising, and at 1.98 V; it still
+locks at -40 C, below the specified range, and with 300 uA of DC load, beyond the specified one. The
+recovery bench runs the step and a forced swing at every corner (row review_l2_ring).
+
+## The merged pairs view dropped the P side's dummy junctions
+
+Seen in layout/merge.py's output against Magic's netlist of pairs: Magic writes most of a shared diffusion's
+area and perimeter on one device, and in pairs that device is a dummy of SP, SPR or SPS (one SP dummy alone
+carries as = 633.6 um2, ps = 2703 um), whose body is the n-well at VDD. The merge dropped every transistor
+whose drain, gate and source are one net, so the view held 461 of SP's 1181 um2 of P+ to n-well junction,
+115 of SPR's 317 and 115 of SPS's 317. The N side's dummies have their body on their own net and the
+comparator's have all four terminals on one net, so dropping those changed nothing.
+Cause: a dummy was taken to reach no node; its junctions reach its diffusion net and its body.
+Fix: layout/merge.py drops only devices whose terminals are all one net; other dummies merge like any
+device (one a net), and tests/test_merge.py checks each net's junction area and perimeter, by net and
+body, against Magic's netlist of each drawn leaf. On the corrected view the recovery bench's step at
+ss_cold leaves OUT in a 21 MHz oscillation of 1137 mV peak-to-peak (signoff sim of the recovery bench,
+ss_cold, on the tree of commit bc708e7 with the corrected merge), against 0.041 mV before: section "A
+lasting 21 MHz oscillation after a full-range step at ss_cold". The three more devices also redraw every
+mismatch sample that follows them, which moved trim_err (section "The trim's range after the samples were
+redrawn").
+
+## The trim's range after the samples were redrawn
+
+Seen in signoff run --only spec of the tree of commit bc708e7 with the corrected merge: trim_err 8.49 % at
+ss_cold_reslow, sample 20, 100 uA/V, against 5 (5.97 % at sample 9 there and 5.49 % at ff_hot_reshigh,
+sample 13; the other 97 samples within 4.8 %). The view's three more devices come before the rest of the
+amplifier, so every mismatch sample after them is a new draw; on the draw before, the worst was 4.85 %.
+Cause: sample 20 reads 30.2 % untrimmed at 150 uA/V and takes code 0, the end of the trim's range. Over
+the 20 samples the untrimmed mean runs from -12.0 % (ff_hot_reshigh) to +21.7 % (ss_cold_reslow), sigma 3.0
+to 4.0 %, against a trim of 16 steps of 2.5 %, where code 0 takes off about 24 % and code 15 adds about
+14 % (sample 13 at ff_hot_reshigh, -18.3 % untrimmed, -4.4 % trimmed at 150 uA/V): a sample beyond about
++25 % at ss_cold_reslow or below about -18 % at ff_hot_reshigh is out of reach, and the draw before held
+none.
+Fix: none yet; row trim_err stands in signoff/pending.
+
