@@ -100,7 +100,7 @@ ss_cold_reslow (ss, -20 C, 1.62 V, passives low); ff_hot_reshigh (ff, 85 C, 1.98
 
 The drawn leaves (pairs, comparator and rref) are simulated from their extracted views, Magic's netlist
 with each device's fingers merged and only the devices whose terminals are all one net dropped, so every
-junction area and every capacitance that Magic extracted is kept; the other leaves are schematics with
+junction between two nets and every capacitance that Magic extracted is kept; the other leaves are schematics with
 estimated wire loads, which is why signoff labels each figure "on the schematic". The drawn leaves also
 pass DRC, LVS and a row of their own on Magic's netlist (signoff/pairs.toml, comparator.toml, rref.toml).
 

@@ -1053,5 +1053,8 @@ to 4.0 %, against a trim of 16 steps of 2.5 %, where code 0 takes off about 24 %
 14 % (sample 13 at ff_hot_reshigh, -18.3 % untrimmed, -4.4 % trimmed at 150 uA/V): a sample beyond about
 +25 % at ss_cold_reslow or below about -18 % at ff_hot_reshigh is out of reach, and the draw before held
 none.
+Centring Rs again, as after earlier redraws, can't serve both ends: the codes' middle and the middle of the
+two corners' means both sit near +5 %, sample 20 needs about 1.2 % more reach down, and sample 13, at code
+15, already reads -5.49 % at 100 uA/V.
 Fix: none yet; row trim_err stands in signoff/pending.
 
