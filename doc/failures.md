@@ -1058,3 +1058,18 @@ two corners' means both sit near +5 %, sample 20 needs about 1.2 % more reach do
 15, already reads -5.49 % at 100 uA/V.
 Fix: none yet; row trim_err stands in signoff/pending.
 
+## The two-core time at 107 minutes
+
+Seen in the clean-clone run of commit 6cde885 pinned to two cores (`taskset -c 0,1`): 107 min 27 s (spec
+check 5609 s, faults 480 s), and 31 min 8 s on 8 cores, against 60 min 43 s pinned and 17 min 55 s on 8 cores
+for the trees of ae927af and d7a7607, run on this machine in an earlier session. Read from the two-core
+run's folders: offset 64.1 core-minutes (630 runs), trim 40.6, spread 13.0, start-up 9.7, model 9.4, step
+9.0, recovery 5.7, gmloop 5.7.
+Cause: not the change. bc708e7 and 6cde885 side by side, each on two cores of its own (signoff sim of the
+step, recovery and offset benches at tt, offset with 3 samples), took 364 and 371 s; the machine ran every
+deck about 1.7 times slower than in that session. Either way the run is over the 60 minutes.
+What was tried for the offset bench, whose runs spend about 2 s reading the netlist and the kit's models and
+3 s in the gmin-stepped operating point (some 1000 Newton iterations): gmin factors of 3 and 4 in place of
+2 (the same offsets to 1e-7 mV over all 630 runs with 4) took more iterations on four of six samples timed.
+Not mended: ci_time stands in signoff/pending.
+
