@@ -1003,8 +1003,7 @@ run made then on the first report (static and ramped codes, reltol down to 1e-5,
 15 to 35 MHz).
 Cause: SP starts it and the Miller branches hold it. At VDD-0.3 V the P pair is off at ss_cold and SP sits
 at VDD; at the edge SP's 1181 um2 of junction and its dummies' gates discharge through the P pair into DP1
-and DP2, OUT falls faster than it can slew, DP1 swings from 0.24 V to
-1 V and the cascodes leave saturation. Each Miller branch closes a local loop: OUT, XRZN and XCMN, DP1, the
+and DP2; OUT falls faster than it can slew, DP1 swings from 0.24 V to 1 V and the cascodes leave saturation. Each Miller branch closes a local loop: OUT, XRZN and XCMN, DP1, the
 NMOS cascode, GN, MNOUT (and its mirror on the PMOS side). Above 1/(Rz Cc), 9.5 MHz for XRZN at ss_cold,
 the branch is resistive and that loop has two integrators, GN and OUT; its crossover rises with MNOUT's
 current, so a large swing takes its margin. The same shows in small signal with a DC current sunk at OUT:
@@ -1016,7 +1015,7 @@ then the follower, spread, step and recovery benches at the five corners (signof
 - XRZN at l = 5: 0.027 mV, but review_r12_settling 484 ns at ff_hot_reshigh against 450;
 - XRZN at l = 4: 0.027 mV, review_r12_settling 497 ns at ff_hot_reshigh;
 - XRZN at l = 6: 0.049 mV, and every row of the four benches held: pm 58.4 deg at ff_hot VDD-0.1 V (59.9
-  with l = 8), ugf 2.37 MHz (2.38), review_r12_settling 421 ns at ss_cold (421 at ff_hot_reshigh),
+  with l = 8), ugf 2.37 MHz (2.38), review_r12_settling 421 ns at ss_cold (421 ns at ff_hot_reshigh with l = 8),
   review_r10_bw_spread 7.86 % at tt (8.11 %, a miss, with l = 8 on this view).
 Fix: XRZN at l = 6, 2.55 kOhm nominal (cells/output.spice). At ss_cold the step also settles at 100 and
 200 uA/V, with 100 uA drawn from or pushed into OUT, from VDD-0.1 V to 0.1 V, rising, and at 1.98 V; it still
@@ -1070,6 +1069,7 @@ step, recovery and offset benches at tt, offset with 3 samples), took 364 and 37
 deck about 1.7 times slower than in that session. Either way the run is over the 60 minutes.
 What was tried for the offset bench, whose runs spend about 2 s reading the netlist and the kit's models and
 3 s in the gmin-stepped operating point (some 1000 Newton iterations): gmin factors of 3 and 4 in place of
-2 (the same offsets to 1e-7 mV over all 630 runs with 4) took more iterations on four of six samples timed.
+2 (the same offsets within 1e-7 mV over all 630 runs with 4) took more Newton iterations on five of six
+samples counted.
 Not mended: ci_time stands in signoff/pending.
 
