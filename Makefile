@@ -5,7 +5,7 @@ CONFIG := signoff/bulrail.toml
 BUILD := build
 TOOLS := ngspice iverilog vvp signoff $(PYTHON)
 
-.PHONY: all tools rtl generated layout extracted decoder flow pytest signoff sim gm-methods crossings sensitivity test-target datasheet test clean
+.PHONY: all tools rtl generated layout extracted decoder flow pytest signoff sim gm-methods crossings recovery-corners sensitivity test-target datasheet test clean
 
 all: rtl
 
@@ -77,6 +77,11 @@ sim: tools extracted
 crossings: rtl extracted
 	signoff sim benches/crossings.toml gm gmloop quiescent follower startup --corner ss_cold_hv,ff_hot_lv,ss_cold_hv_reslow,ff_hot_lv_reshigh -j 2 --out $(BUILD)/crossings
 	@cat $(BUILD)/crossings/spec/table.md
+
+# the full-range step over the IBIAS range and every range code at all five corners (CI runs ss_cold), run by hand
+recovery-corners: rtl extracted
+	signoff sim signoff/bulrail.toml recovery_bias --corner tt,ss_cold,ff_hot,ss_cold_reslow,ff_hot_reshigh -j 5 --out $(BUILD)/recovery_corners
+	@cat $(BUILD)/recovery_corners/spec/recovery_bias/*/command.log 2>/dev/null | grep -v '^running' || true
 
 # the gm bench's transient sweep against the small-signal method at typical, run by hand
 gm-methods: tools extracted

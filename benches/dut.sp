@@ -2,10 +2,11 @@
 .include $ROOT/cells/amp.spice
 .include $ROOT/benches/codes.sp
 
-* supply, and 10 uA into IBIAS from its own bench supply
+* supply, and IBIAS (10 uA unless a bench sets ibias) from its own bench supply
+.param ibias=10u
 VDD VDD 0 {vdd}
 VBIAS BIASSUPPLY 0 {vdd}
-IBIAS BIASSUPPLY IBIAS 10u
+IBIAS BIASSUPPLY IBIAS {ibias}
 * TEST low for normal operation, {vdd} for the test mode
 .param test=0
 VTEST TEST 0 {vdd*test}
