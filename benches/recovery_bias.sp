@@ -12,12 +12,12 @@ VFB OUT INN 0
 
 .control
 set num_threads=1
-tran 2n 2.2u 0 2n
-* OUT's peak-to-peak 1.5 to 2 us after the step's edge
+tran 2n 2.7u 0 2n
+* OUT's peak-to-peak 2 to 2.5 us after the step's edge, past the slowest slew's end
 let step_high = 10
 let step_low = -10
-meas tran step_high max v(out) from=1.7u to=2.2u
-meas tran step_low min v(out) from=1.7u to=2.2u
+meas tran step_high max v(out) from=2.2u to=2.7u
+meas tran step_low min v(out) from=2.2u to=2.7u
 let ring_mv = 1000*(step_high - step_low)
 print ring_mv
 .endc

@@ -13,11 +13,13 @@ XMNOUT OUT GATEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=0.75 nf=18 ad=20.9 
 * the output branch's cascode source (DN1 for the PMOS path, DP1 for the NMOS path), so the UGF is
 * gmT/(Cc + C_gate/A2) and not gmT A2/((1 + A2) Cc + C_gate): the output gates' capacitance costs little
 * where the output stage's gain falls at the rails, and there is no right-half-plane zero.
-* 6.4 pF in all (gmT 150 uA/V, UGF 3.7 MHz ideal), split 2.2 pF on DN1 and 4.2 on DP1: at 0.1 V all of
+* 6.4 pF in all (gmT 150 uA/V, UGF 3.7 MHz ideal), split 1.6 pF on DN1 and 4.8 on DP1: at 0.1 V all of
 * the P pair's signal enters DP1, at the top half of the N pair's, and 0.1 V kept the most margin and the
 * slowest closed loop. Split 3.2 and 3.2 (tt): margin 78.0 to 69.3 deg, bandwidth spread 8.4 %; 2.6 and
 * 3.8: 7.2 %; 2.2 and 4.2: 76.6 to 70.5 deg, 6.6 %. The slow doublet once seen with such a split (842 ns
 * at tt, VDD-0.3 V) was the tails' share, gone with the pair-current returns (262 ns there now).
+* 2.2 and 4.2 let a full-range step lock OUT at 21 MHz with IBIAS at 8 uA (ss_cold); 1.6 and 4.8 settle
+* it down to 6 uA, with pm 59.2 deg at ff_hot (58.4 before) and review_r12_settling 416 ns (421).
 * Series resistors (body 325 Ohm a square, heads 0.6 k): a left-half-plane zero, 11 deg more margin at
 * tt, VDD/2, than with none; 5 kOhm raised the closed loop above -3 dB again near 20 MHz, 4.2 kOhm left
 * the bandwidth spread at 8.0 % (tt) and slowed settling.
@@ -26,12 +28,12 @@ XMNOUT OUT GATEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=0.75 nf=18 ad=20.9 
 * a full-range step lock OUT into a 21 MHz oscillation.
 * 3.2 kOhm, PMOS path
 XRZP OUT COMPP VSS sky130_fd_pr__res_high_po w=1 l=8
-* 2.2 pF; zero near 23 MHz
-XCMP COMPP DN1 sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2
+* 1.6 pF; zero near 31 MHz
+XCMP COMPP DN1 sky130_fd_pr__cap_mim_m3_1 w=28.28 l=28.28
 * 2.55 kOhm, NMOS path: l = 7 oscillates after that step at ss_cold, l = 5 left review_r12_settling at 484 ns
 XRZN OUT COMPN VSS sky130_fd_pr__res_high_po w=1 l=6
-* 4.2 pF; zero near 15 MHz
-XCMN COMPN DP1 sky130_fd_pr__cap_mim_m3_1 w=45.8 l=45.8
+* 4.8 pF; zero near 13 MHz
+XCMN COMPN DP1 sky130_fd_pr__cap_mim_m3_1 w=48.99 l=48.99
 
 * gate pass devices, open in test mode and without IBIAS (CUTH high); GP sits 1 V or more above VSS
 * and GN 0.8 V or more below VDD, so one device each conducts; W/L 171 gives about 200 Ohm at 1 V of Vsg (by hand), a pole

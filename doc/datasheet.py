@@ -51,6 +51,7 @@ SPREAD_COLUMNS = ["cm_v", "ugf_mhz", "pm_deg", "bw_mhz", "settle_ns"]
 SPREAD_CMS = ("0.1", "0.3", "vdd/2", "vdd-0.3", "vdd-0.1")  # the spread bench's rows, in order
 SPREAD_KEYS = ("trim_code", "ugf_spread_pct", "bw_spread_pct", "settle_ns")
 CM_TOLERANCE_V = 1e-3
+IBIAS_UA = (8, 10, 12)  # the recovery_bias bench's IBIAS values, the documented range's ends and typical
 LEAVES = ("pairs", "comparator", "rref")  # drawn leaves, each signed off by signoff/<leaf>.toml beside the run
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -107,6 +108,7 @@ TITLES = {
     "review_r6_noise": "input noise at 10 kHz at the common-mode ends",
     "review_r14_lf_noise": "input noise over 0.5 to 150 Hz at the common-mode ends",
     "review_l2_ring": "OUT's peak-to-peak after a full-range step and a forced swing",
+    "review_l2_ring_ibias": "OUT's peak-to-peak after a full-range step, IBIAS 8 to 12 uA, every range code",
     "review_r9_start_state": "tail current after start-up against its operating point",
     "review_r9_start_out": "OUT after start-up against its operating point",
     "review_r9_comparator": "comparator headroom",
@@ -185,6 +187,30 @@ def single_figures(path, keys):
             raise DataError(f"{path}: {key} printed {len(values)} times, once expected")
         chosen[key] = values[0]
     return chosen
+
+
+def read_ring_by_ibias(folder):
+    """The recovery_bias bench's worst peak-to-peak over the range codes at each IBIAS: corner -> {uA: mV}."""
+    folder = Path(folder)
+    corners = sorted(path.name for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if not corners:
+        raise DataError(f"{folder}: no recovery_bias run")
+    keys = {ibias: f"ring_{ibias}ua_mv" for ibias in IBIAS_UA}
+    rings = {}
+    for corner in corners:
+        figures = single_figures(folder / corner / "command.log", tuple(keys.values()))
+        rings[corner] = {ibias: figures[key] for ibias, key in keys.items()}
+    return rings
+
+
+def ring_by_ibias_text(rings):
+    """The recovery_bias figures as the README's pin table, the datasheet and the review quote them."""
+    parts = []
+    for corner, values in rings.items():
+        figures = join_words(short(values[ibias]) for ibias in IBIAS_UA)
+        currents = join_words(str(ibias) for ibias in IBIAS_UA)
+        parts.append(f"{figures} mV at {currents} uA ({corner})")
+    return "; ".join(parts)
 
 
 def read_trim(folder, corners, samples):
@@ -496,9 +522,9 @@ def read_reading_ratio(path):
     return ratio
 
 
-def read_pins(path):
-    """The README's pin table, as its markdown lines."""
-    lines = Path(path).read_text().splitlines()
+def read_pins(path, text=None):
+    """The README's pin table, as its markdown lines; text, where given, is the README's new text."""
+    lines = (Path(path).read_text() if text is None else text).splitlines()
     try:
         start = lines.index("## Pins")
     except ValueError:
@@ -911,7 +937,9 @@ def write_sheet(context):
     out += table(["condition", "value"], [
         ["supply VDD - VSS", span_text([spec["vdd"] for spec in context["corner_specs"].values()], "V")],
         ["temperature", span_text([spec["temp"] for spec in context["corner_specs"].values()], "C")],
-        ["bias current into IBIAS", "10 uA (8 to 12 uA); none for power-down"],
+        ["bias current into IBIAS", "10 uA (8 to 12 uA); none for power-down; after a full-range falling step "
+         f"OUT is within {ring_by_ibias_text(context['rings'])} peak-to-peak 2 to 2.5 us after its edge, the worst "
+         "range code each (row review_l2_ring_ibias)"],
         ["load on OUT", "10 pF parallel 50 kOhm"],
         ["input common mode", "0 V to VDD"],
     ])
@@ -1258,7 +1286,13 @@ def leaf_checks(quotes):
     return "DRC clean, LVS match" if not failing else "failing " + join_words(failing)
 
 
+def ring_by_ibias(quotes):
+    """The recovery_bias bench's worst peak-to-peak at each IBIAS, at each corner that the run holds."""
+    return ring_by_ibias_text(read_ring_by_ibias(quotes.run / "spec" / "recovery_bias"))
+
+
 DERIVED = {
+    "ring_by_ibias": ring_by_ibias,
     "trim_untrimmed_sigma": untrimmed_sigma,
     "trim_reading_err": reading_error,
     "target_nominal_spread": nominal_ratio_spread,
@@ -1346,9 +1380,23 @@ def results_table(rows, records, items, origin):
     return table(["row", "limit", "worst", "where", "status"], body)
 
 
+IBIAS_PIN = re.compile(r"^(\| IBIAS \|[^|]*\|[^|]*?)(?P<step>; a full-range falling step leaves OUT [^|]*?)? \|$", re.M)
+
+
+def rewrite_ibias_pin(text, rings, path):
+    """The README's IBIAS pin row with its step clause generated from the run's recovery_bias figures."""
+    found = IBIAS_PIN.findall(text)
+    if len(found) != 1:
+        raise DataError(f"{path}: {len(found)} IBIAS rows in the pin table, one expected")
+    clause = (f"; a full-range falling step leaves OUT within {ring_by_ibias_text(rings)} peak-to-peak 2 to "
+              "2.5 us after its edge, the worst range code each (row review_l2_ring_ibias)")
+    return IBIAS_PIN.sub(lambda match: f"{match.group(1)}{clause} |", text)
+
+
 def rewrite_readme(text, context, path):
-    """The README with its results blocks generated from the run."""
+    """The README with its results blocks and the IBIAS pin row's step clause generated from the run."""
     rows, records, items = context["rows"], context["records"], context["items"]
+    text = rewrite_ibias_pin(text, read_ring_by_ibias(context["quotes"].run / "spec" / "recovery_bias"), path)
     corners = context["corner_specs"]
     run_sentence = (
         f"The worst value over the {NUMBER_WORDS.get(len(corners), len(corners))} corners comes from the "
@@ -1516,10 +1564,13 @@ def build(run, name, readme=README, review=REVIEW, figures=FIGURES):
     noise = read_noise(spec_folder / "noise", (TYPICAL,) + EXTREMES)
     print(f"datasheet: {len(noise)} noise spectra", flush=True)
 
+    pages = build_tables(run, name, readme, review, figures)
+    rings = read_ring_by_ibias(spec_folder / "recovery_bias")
     context = {
         "name": name,
         "verdict": report.get("verdict", "unknown"),
-        "pins": read_pins(readme),
+        "pins": read_pins(readme, pages[Path(readme)].decode()),
+        "rings": rings,
         "reading_ratio": read_reading_ratio(TARGET),
         "corner_specs": corner_specs,
         "summaries": summaries,
@@ -1549,7 +1600,7 @@ def build(run, name, readme=README, review=REVIEW, figures=FIGURES):
         "datasheet_noise.png": plot_noise(noise, corners, noise_row["max"], name),
         "datasheet.md": write_sheet(context).encode(),
     }
-    return files, build_tables(run, name, readme, review, figures)
+    return files, pages
 
 
 def main(argv=None):

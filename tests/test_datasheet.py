@@ -434,6 +434,7 @@ def fake_run(tmp_path, flip=None, extra=""):
     run = tmp_path / "signoff" / "bulrail"
     (run / "spec").mkdir(parents=True)
     (run / "spec" / "values.csv").write_text((CASES / "values.csv").read_text() + extra)
+    shutil.copytree(CASES / "recovery_bias", run / "spec" / "recovery_bias")
     _, rows, _ = datasheet.read_rows(datasheet.LIMITS, datasheet.PROJECT)
     records = datasheet.read_values(run / "spec" / "values.csv")
     items = []
@@ -479,6 +480,35 @@ def test_the_readme_results_are_generated_and_the_rest_kept(tmp_path):
     assert "(review_r2_fold_loss) | <= 2 % |  |  | not in this run |" in text
     assert text.index("comes from the run") < text.index("Prose between") < text.index("(gmt_flat)")
     assert text.index("(gmt_flat)") < text.index("(review_r2_fold_loss)") < text.index("Text after")
+
+
+def test_the_ibias_pin_row_quotes_the_recovery_bench_and_the_rest_is_kept(tmp_path):
+    status, readme, _ = tables(tmp_path, fake_run(tmp_path))
+    assert status == 0
+    text = readme.read_text()
+    assert "| VDD, VSS | supply | kept as it is |" in text
+    assert ("| IBIAS | analog in | 10 uA (8 to 12 uA) sourced into the pin; a full-range falling step leaves OUT "
+            "within 0.0367, 0.0388 and 0.0434 mV at 8, 10 and 12 uA (ss_cold) peak-to-peak 2 to 2.5 us after its "
+            "edge, the worst range code each (row review_l2_ring_ibias) |") in text
+    assert "an old figure" not in text
+
+
+def test_a_run_without_the_recovery_bench_writes_nothing(tmp_path, capsys):
+    run = fake_run(tmp_path)
+    shutil.rmtree(run / "spec" / "recovery_bias")
+    status, readme, _ = tables(tmp_path, run)
+    assert status == 1
+    assert "no recovery_bias run" in capsys.readouterr().err
+    assert readme.read_text() == (CASES / "readme.md").read_text()
+
+
+def test_a_recovery_log_without_a_current_fails(tmp_path, capsys):
+    run = fake_run(tmp_path)
+    log = run / "spec" / "recovery_bias" / "ss_cold" / "command.log"
+    log.write_text(log.read_text().replace("ring_12ua_mv = 0.0434\n", ""))
+    status, _, _ = tables(tmp_path, run)
+    assert status == 1
+    assert "ring_12ua_mv printed 0 times" in capsys.readouterr().err
 
 
 def test_the_generated_text_does_not_change_when_made_again(tmp_path):

@@ -37,10 +37,12 @@ gmT = 4/Rref divided by tanh(x)/x, x = V_AB/(2 n Ut), which the reference string
 | VDD, VSS | supply | 1.62 to 1.98 V, -20 to 85 C |
 | INP, INN | analog in | 0 V to VDD; INP is the non-inverting input |
 | OUT | analog out | 0.1 V to VDD-0.1 V into 10 pF parallel 50 kOhm |
-| IBIAS | analog in | 10 uA (8 to 12 uA) sourced into the pin, which sits about 0.75 V above VSS; no current turns the amplifier off (OUT high-impedance, supply current leakage) |
+| IBIAS | analog in | 10 uA (8 to 12 uA) sourced into the pin, which sits about 0.75 V above VSS; no current turns the amplifier off (OUT high-impedance, supply current leakage); a full-range falling step leaves OUT within (written from the run) |
 | RNG[1:0] | static | 00 = 100, 01 = 150, 10 = 200 uA/V; 11 decodes as 150 |
 | TRIM[3:0] | static | code k multiplies gmT by 1 + 0.025 (k - 8) |
 | TEST | static | low in use (a weak keeper holds an open pin low); high for the production trim: output devices off, the fold's output current to OUT |
+
+The IBIAS row's step figures are written by doc/datasheet.py from the run that the results below name.
 
 ## Production trim
 
@@ -199,6 +201,7 @@ signoff/pending, which lists each row, part and fault not yet met or built, with
 | `make test-target` | the tester's reading ratio for the production trim: the gm bench in test mode and in normal operation at the five corners, 150 uA/V, 27 C, 1.8 V, into benches/test_target.toml (committed), run by hand after a change to the fold or the output stage |
 | `make gm-methods` | the gm bench's transient sweep against the small-signal method it replaced (benches/gm_ac.sp) at typical, every point of the three range codes, run by hand |
 | `make crossings` | the quickest benches at the supply, temperature and passive crossings beyond the locked corners, run by hand |
+| `make recovery-corners` | the recovery_bias bench (the full-range step at IBIAS 8, 10 and 12 uA, every range code) at all five corners; CI runs it at ss_cold; run by hand |
 | `make datasheet NAME="..."` | writes doc/datasheet.md and its plots from a finished sign-off run (RUN, default build/signoff/bulrail), the README's results and the design review's figure column, and names that run in each; needs matplotlib; `python3 doc/datasheet.py --tables-only --run RUN --name ...` rewrites only the README's results and the review's figures; `--bode-only` writes only doc/datasheet_bode.png, from a run of the follower bench alone |
 
 `bash .ci/run` installs the packages it needs and calls `make test`.

@@ -1017,10 +1017,12 @@ then the follower, spread, step and recovery benches at the five corners (signof
 - XRZN at l = 6: 0.049 mV, and every row of the four benches held: pm 58.4 deg at ff_hot VDD-0.1 V (59.9
   with l = 8), ugf 2.37 MHz (2.38), review_r12_settling 421 ns at ss_cold (421 ns at ff_hot_reshigh with l = 8),
   review_r10_bw_spread 7.86 % at tt (8.11 %, a miss, with l = 8 on this view).
-Fix: XRZN at l = 6, 2.55 kOhm nominal (cells/output.spice). At ss_cold the step also settles at 100 and
-200 uA/V, with 100 uA drawn from or pushed into OUT, from VDD-0.1 V to 0.1 V, rising, and at 1.98 V; it still
-locks at -40 C, below the specified range, and with 300 uA of DC load, beyond the specified one. The
-recovery bench runs the step and a forced swing at every corner (row review_l2_ring).
+Fix: XRZN at l = 6, 2.55 kOhm nominal (cells/output.spice). With IBIAS at 10 uA and at ss_cold the step
+then also settled at 100 and 200 uA/V, with 100 uA drawn from or pushed into OUT, from VDD-0.1 V to 0.1 V,
+rising, and at 1.98 V; it still locked at -40 C, below the specified range, and with 300 uA of DC load,
+beyond the specified one. The recovery bench runs the step and a forced swing at every corner (row
+review_l2_ring). This fix did not hold at the low end of IBIAS: at 8 uA the step still locked OUT (section
+"The 21 MHz oscillation at 8 uA of IBIAS").
 
 ## The merged pairs view dropped the P side's dummy junctions
 
@@ -1073,3 +1075,44 @@ What was tried for the offset bench, whose runs spend about 2 s reading the netl
 samples counted.
 Not mended: ci_time stands in signoff/pending.
 
+## The 21 MHz oscillation at 8 uA of IBIAS
+
+Seen at ss_cold with IBIAS at 8 uA, the low end of its documented range: the recovery bench's follower and
+full-range falling step, at the corner's trimmed code 13, left OUT oscillating at about 21 MHz, 835 mV
+peak-to-peak at 150 uA/V and 804 mV at 200 uA/V 2 to 2.5 us after the edge (row review_l2_ring_ibias, signoff
+sim of the recovery_bias bench at ss_cold on the tree of commit b891977 with that window); the other seven
+steps of the bench, 100 uA/V and 10 and 12 uA at every range code, read under 0.04 mV. The recovery bench
+ran the step at 10 uA and 150 uA/V only, so it missed this.
+Cause: IBIAS scales the fold's currents and the class-AB reference BAB, and with them the Miller branches'
+local loops (section "A lasting 21 MHz oscillation after a full-range step at ss_cold"). At 8 uA the NMOS
+cascode of the output branch carries 16.6 uA against 20.7 uA at 10 uA (operating point at ss_cold, 200 uA/V,
+OUT at 0.3 V), so its 1/gm in series with XRZN grows from 1.9 to 2.4 kOhm; and the class-AB pair, which
+ties GN to GP while MNOUT sinks a large current, carries less. In small signal, with a DC current sunk at
+OUT (ss_cold, 200 uA/V, 0.3 V), the follower's closed-loop response peaks 12.5 dB at 100 uA and 8 uA of
+IBIAS against 4.0 dB at 10 uA; with BAB's copies carrying 25 % more it peaks 3.5 dB at 8 uA, with the
+fold sources and their bias copies 25 % larger 13.3 dB. The peak moves with IBIAS rather than going: at 10 uA it reaches 22.5 dB at
+135 uA of sink, beyond the specified load, so the loops' margin at large output currents was thin at any
+IBIAS and the step's path crossed it at 8 uA.
+Attempts, each first on the step alone at ss_cold (8 uA at 150 and 200 uA/V, 7 uA at 200 uA/V) and on the
+spread bench's 10 mV step at its three slowest points (ff_hot_reshigh at 0.1 and VDD-0.1 V, ss_cold at
+0.3 V), then with signoff sim of the follower, spread, step, recovery and recovery_bias benches at the five
+corners:
+- XRZN at l = 5 (2.1 kOhm): 8 uA settles, 7 uA locks (710 mV); review_r12_settling 484 ns at ff_hot_reshigh
+  against 450;
+- XRZN at l = 4 (1.7 kOhm): 7 uA settles; review_r12_settling 497 ns at ff_hot_reshigh;
+- XRZP at l = 6 and XRZN at l = 5: 7 uA settles; review_r12_settling 492 ns at ff_hot_reshigh, VDD-0.1 V, where
+  the 10 mV step's slow tail dips to -11.3 uV against -9.6 uV before and so leaves the 10 uV band later;
+- BAB's copies 25 % larger (XMPFEED1 and XMPFEED2 at w = 10): idd 317.8 uA at tt against 320, review_r10_ugf
+  spread 7.98 % at ff_hot, and 7.6 mV at 8 uA and 200 uA/V (window 1.5 to 2 us after the edge);
+- the fold sources 20 % larger: review_r12_settling 1212 ns at ff_hot_reshigh (its step at 8 uA not run);
+- Cc split 2.6 pF to DN1 and 3.8 pF to DP1: 8 uA locks (866 mV at 200 uA/V); more of Cc on DN1 takes margin;
+- split 1.8 and 4.6 pF: 8 uA settles, 7 uA at 200 uA/V rings at 717 mV 1.5 to 2 us after the edge; with
+  XRZN at l = 5.5 as well it settles down to 6 uA and every row of the five benches held, review_r12_settling
+  436 ns at ss_cold;
+- split 1.6 and 4.8 pF, resistors unchanged: settles down to 6 uA at every range code at ss_cold; pm 59.2 deg
+  at ff_hot VDD-0.1 V (58.4 before), ugf 2.37 MHz, review_r12_settling 416 ns (421), review_r10_bw_spread
+  6.66 % (7.86), review_r8_slew_up 0.66 V/us at ss_cold (0.73), review_l2_ring 0.041 mV.
+Fix: Cc split 1.6 pF to DN1 and 4.8 pF to DP1 (cells/output.spice), 6.4 pF in all as before; XRZP and XRZN
+unchanged. The recovery_bias bench runs the step at 8, 10 and 12 uA and every range code at ss_cold in CI
+(row review_l2_ring_ibias) and at all five corners with make recovery-corners: 0.018 to 0.050 mV worst over the nine steps a corner,
+0.0503 mV at ss_cold, 12 uA, 200 uA/V (make recovery-corners on the tree of this fix).

@@ -2,6 +2,13 @@
 
 Text before the results, kept as it is.
 
+## Pins
+
+| pin | kind | use |
+|---|---|---|
+| VDD, VSS | supply | kept as it is |
+| IBIAS | analog in | 10 uA (8 to 12 uA) sourced into the pin; a full-range falling step leaves OUT within an old figure |
+
 ## Results
 
 <!-- begin results-run: an old note -->
