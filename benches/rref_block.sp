@@ -1,5 +1,8 @@
 * rref_block: tap ratios of every string, R(C or D to tap k) against R(to tap 8), each string's far end grounded
 
+* the trim law: R(to tap k)/R(to tap 8) = (1 + 0.025 (k - 8))^(-1/track), track as in cells/rref.py
+.csparam track=0.93
+
 * drive both sides from VDD/2; tap 0 ends every string, so each string carries its own current
 VC C 0 {vdd/2}
 VD D 0 {vdd/2}
@@ -34,7 +37,7 @@ foreach side 1 2
   foreach s 1 2 3 4
     let drop8 = top - v(r{$side}_string{$s}_tap8)
     foreach k 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15
-      let err = abs((top - v(r{$side}_string{$s}_tap{$k}))/drop8 - 1/(1 + 0.025*($k - 8)))
+      let err = abs((top - v(r{$side}_string{$s}_tap{$k}))/drop8 - (1 + 0.025*($k - 8))^(-1/track))
       if err > worst
         let worst = err
       end

@@ -13,12 +13,12 @@ XMN50 KB3 NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.3 as=2.3 pd=9 ps=
 XMN51 KB4 NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.3 as=2.3 pd=9 ps=9
 XMN52 GB REN0 KB3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XMN53 GB REN1 KB4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XMPGB GB GB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=16 nf=4 ad=7 as=8.7 pd=55 ps=67
+XMPGB GB GB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=20 nf=10 ad=8.7 as=10.9 pd=69 ps=84
 
 * MS3, MS4: one device each, so their mismatch is the same share of Ib at every range and trims out
-* 768 um2 and 0.33 V of overdrive: 0.25 % sigma between them
-XMS3 C GB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=16 nf=4 ad=7 as=8.7 pd=55 ps=67
-XMS4 D GB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=16 nf=4 ad=7 as=8.7 pd=55 ps=67
+* 1200 um2 at the kit's longest L and 0.33 V of overdrive: 0.2 % sigma between them
+XMS3 C GB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=20 nf=10 ad=8.7 as=10.9 pd=69 ps=84
+XMS4 D GB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=20 nf=10 ad=8.7 as=10.9 pd=69 ps=84
 
 * dV source: three units into S, one through each dV diode, one through the level shift
 XMP43 S IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.3 as=2.3 pd=9 ps=9

@@ -24,13 +24,13 @@ XMR10 NS REN0B KR6 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.2 as=1.2 pd=4
 XMR11 NS REN0B KR7 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XMR12 NS REN1B KR8 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XMR13 NS REN1B KR9 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=16 nf=8 ad=14 as=17.4 pd=110 ps=134
+XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=20 nf=10 ad=17.4 as=21.8 pd=136 ps=165
 
 * O1, O2 sinks: one device each, so their mismatch is the same share of Ib at every range
-* W/L = 6 keeps O1 in saturation at 22.5 uA; 1536 um2 (0.09 mV sigma(Vt)) because 16 nA of sink
-* error moves gmT 1 %: the comparator's output current per volt is only about 1/Rref
-XS1 O1 NS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=16 nf=8 ad=14 as=17.4 pd=110 ps=134
-XS2 O2 NS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=16 nf=8 ad=14 as=17.4 pd=110 ps=134
+* W/L = 6 keeps O1 in saturation at 22.5 uA; 2400 um2 at the kit's longest L (0.07 mV sigma(Vt))
+* because 16 nA of sink error moves gmT 1 %: the comparator's output current per volt is only about 1/Rref
+XS1 O1 NS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=20 nf=10 ad=17.4 as=21.8 pd=136 ps=165
+XS2 O2 NS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=20 nf=10 ad=17.4 as=21.8 pd=136 ps=165
 
 * cascodes hold O1 and O2 near 0.33 V, below the comparator's sources
 XMC1 X1 VC O1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.3 as=2.3 pd=9 ps=9
@@ -40,11 +40,12 @@ XMP54 VC IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.3 as=2.3 pd=9 
 XMN54 VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * mirror load; P is the loop's dominant node
-* 128 um2 halves its share of gmT mismatch (1 mV of Vt is 1 % of gmT); more area moves the X1
-* pole under 1 MHz, too near the loop's crossover
-XML1 X1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=8 pd=16.6 ps=34
-XML2 P X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=8 pd=16.6 ps=34
-* Cgm to VDD, since MP25 reads P against VDD; 16 pF for 53 deg at ff_hot, 100 uA/V, trim 2, where the
+* its current is the same at every range, so its share of gmT mismatch is 1.5 times larger at
+* 100 uA/V; L = 20 at W = 16 lowers its gm at that current and so its share (L = 8: 1.04 % a device
+* at 150 uA/V, 1.59 % at 100, make sensitivity at tt); gm loop margin 56.9 deg at ff_hot (52.9 with L = 8)
+XML1 X1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 nf=2 ad=2.32 as=8 pd=16.6 ps=34
+XML2 P X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=20 nf=2 ad=2.32 as=8 pd=16.6 ps=34
+* Cgm to VDD, since MP25 reads P against VDD; 16 pF for 57 deg at ff_hot, 100 uA/V, trim 2, where the
 * crossover sits nearest the sense diodes' pole
 XCGM VDD P sky130_fd_pr__cap_mim_m3_1 w=89.4 l=89.4
 

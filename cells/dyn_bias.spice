@@ -17,9 +17,10 @@ XMN35 DYN REN0 K3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.2 as=1.2 pd=4.
 XMN36 DYN REN1 K4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.2 as=1.2 pd=4.6 ps=4.6
 
 * DYN diode carries Ib + In/4 - Ip/4
-* lvt, 768 um2, 0.33 V of overdrive: 0.25 % between MS1 and MS2, DYN above 0.6 V at ss_cold
-XMPDY DYN DYN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=16 nf=4 ad=7 as=8.7 pd=55 ps=67
-XMS1 A DYN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=16 nf=4 ad=7 as=8.7 pd=55 ps=67
-XMS2 B DYN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=16 nf=4 ad=7 as=8.7 pd=55 ps=67
+* lvt, 1200 um2 at the kit's longest L, 0.33 V of overdrive: 0.2 % between MS1 and MS2, DYN above 0.6 V
+* at ss_cold
+XMPDY DYN DYN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=20 nf=10 ad=8.7 as=10.9 pd=69 ps=84
+XMS1 A DYN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=20 nf=10 ad=8.7 as=10.9 pd=69 ps=84
+XMS2 B DYN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=20 nf=10 ad=8.7 as=10.9 pd=69 ps=84
 
 .ends dyn_bias

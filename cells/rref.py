@@ -20,8 +20,11 @@ import numpy as np
 # means, +19.2 % and -13.8 % untrimmed (codes 1.55 and 14.40), sat 1.55 and 0.60 codes from the ends
 RS = 84.8e3
 
-# trim law: tap k at RS / (1 + STEP (k - 8))
+# trim law: tap k at RS (1 + STEP (k - 8))^(-1/TRACK), so gmT moves STEP a code
+# gmT follows Rref to the power -0.93: with taps at RS / (1 + STEP (k - 8)) code 0 gave 0.814 and
+# code 15 1.168 of code 8's gmT over the trim bench's 100 samples, 1.4 points short of the -20 % end
 STEP = 0.025
+TRACK = 0.93
 TAPS = 16
 STRINGS = 4
 
@@ -51,7 +54,7 @@ SWITCH_WORST = 702
 
 
 def tap_resistance(k):
-    return RS / (1 + STEP * (k - 8))
+    return RS * (1 + STEP * (k - 8)) ** (-1 / TRACK)
 
 
 def length_for(resistance):
@@ -135,7 +138,7 @@ def netlist():
         *continued(tap_ports()),
         "",
         f"* R1 from C to M, R2 from M to D; four identical strings a side, {STRINGS} in parallel at 200 uA/V",
-        f"* tap k at RS / (1 + 0.025 (k - 8)), RS = {RS / 1e3:g} kOhm; string total {taps[0] / 1e3:.2f} kOhm at tap 0",
+        f"* tap k at RS (1 + {STEP:g} (k - 8))^(-1/{TRACK:g}), RS = {RS / 1e3:g} kOhm; string total {taps[0] / 1e3:.2f} kOhm at tap 0",
         f"* w = {WIDTH} um, a kit width: {area:.0f} um2 a string puts its mismatch at {MISMATCH / np.sqrt(area):.2f} %, far under the 2.5 % step",
         "* segment lengths count the kit's head resistance of every device; bodies to VSS",
         "",

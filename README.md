@@ -82,8 +82,8 @@ Every code closes tap k = TRIM of each connected string and opens every other se
 | 10 | 200 uA/V | 1, 2, 3, 4 | sel[k], sel[16+k], sel[32+k] | 11 |
 | 11 | 150 uA/V (reserved) | 1, 2, 3 | sel[k], sel[16+k] | 01 |
 
-Tap k (0 to 15) sits at R_s/(1 + 0.025 (k - 8)) of its string, so TRIM = k multiplies gmT by
-1 + 0.025 (k - 8). ren[0] adds the third Ib unit (150 and 200 uA/V), ren[1] the fourth (200 uA/V). Once
+Tap k (0 to 15) sits at R_s (1 + 0.025 (k - 8))^(-1/0.93) of its string, since gmT follows Rref to the
+power -0.93, so TRIM = k multiplies gmT by 1 + 0.025 (k - 8). ren[0] adds the third Ib unit (150 and 200 uA/V), ren[1] the fourth (200 uA/V). Once
 RNG and TRIM are driven, no output is X or Z, whatever state the pins came up in. The reference model in
 benches/decoder.py is this table; `signoff sim signoff/bulrail.toml decoder` compares every output bit of
 the RTL and of its d_cosim wrapper with it at all 64 codes (decoder.failures), and settles every code from

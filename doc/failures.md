@@ -1057,7 +1057,34 @@ none.
 Centring Rs again, as after earlier redraws, can't serve both ends: the codes' middle and the middle of the
 two corners' means both sit near +5 %, sample 20 needs about 1.2 % more reach down, and sample 13, at code
 15, already reads -5.49 % at 100 uA/V.
-Fix: none yet; row trim_err stands in signoff/pending.
+Two more causes showed in the trim bench's samples (signoff run --only spec of the tree of commit 5d2a83c,
+the same draw): the codes reach less than their nominal factors, because gmT follows Rref to the power
+-0.93, not -1 (over the 100 samples code 0 gave 0.814 and code 15 1.168 of code 8's gmT, against 0.800
+and 1.175); and a sample's error at 100 uA/V exceeds its error at 150 uA/V by 0.21 of its deviation from
+the corner's mean (correlation 0.87 over the 100 samples), so the samples that need the trim's ends also
+lose most at 100 uA/V. make sensitivity at tt, run again at 100 uA/V on a copy, gave sigma 4.10 % there
+against 3.42 % at 150 uA/V: the share of comp_sum's mirror load XML1/XML2, whose current is the same at
+every range, is 1.53 times larger, the O1/O2 sinks' 1.2 times and MS1 to MS4's 1.15 times.
+Attempts, each by signoff sim of the trim bench at the corners named (20 samples each, the row's seeds)
+and of the gmloop bench at the five corners:
+- taps spaced for gmT (tap k at RS (1 + 0.025 (k - 8))^(-1/0.94)), crossed corners: 7.11 % at
+  ss_cold_reslow sample 20;
+- with it, the O1/O2 sinks and their diode and MS1 to MS4 with their diodes at the kit's longest L, 20 um
+  (W/L kept, 1.56 times the area), five corners: 6.19 % at sample 20, untrimmed sigma 3.76 % there (4.12 %
+  before), gm_loop_pm 51.9 deg;
+- with those and Rs 85.86 kOhm (taps at the power -1/0.93): 4.88 % at ff_hot_reshigh sample 13 and 4.71 %
+  at ss_cold_reslow sample 20, met only by centring on this draw;
+- with the second attempt, the taps at the power -1/0.93 and the mirror load at L = 20 (W = 16, Rs
+  84.8 kOhm): 3.63 % at ss_cold_reslow sample 20; untrimmed sigma 2.35 to 3.13 % over the corners (3.06 to
+  4.12 % before), the 100 uA/V excess 0.145 of a sample's deviation; gm_loop_pm 56.9 deg at ff_hot
+  (52.9 before), and 69.2 deg with Cgm 24 pF as well, which was not taken.
+Fix: the last (cells/rref.py, cells/comp_sum.spice, cells/dyn_bias.spice, cells/comp_bias.spice); the rref
+layout follows the new tap lengths. signoff run --only spec of that tree (five corners): trim_err 3.63 % at
+ss_cold_reslow sample 20; review_r5_trimmed_drift 4.999 % at ff_hot_reshigh (5.09 % before), met by a
+hair, so it leaves signoff/pending as well; gm_loop_pm 56.9 deg; review_l2_ring 0.222 mV at ss_cold (0.041
+before: the gm loop still settling 1.5 to 2 us after the full-range step); startup 30.3 us (29.4); every
+other row within 1 % of its figure before or better, and only review_r2_fold_loss and
+review_f8_second_stage, both pending, missed.
 
 ## The two-core time at 107 minutes
 
