@@ -1022,7 +1022,9 @@ then also settled at 100 and 200 uA/V, with 100 uA drawn from or pushed into OUT
 rising, and at 1.98 V; it still locked at -40 C, below the specified range, and with 300 uA of DC load,
 beyond the specified one. The recovery bench runs the step and a forced swing at every corner (row
 review_l2_ring). This fix did not hold at the low end of IBIAS: at 8 uA the step still locked OUT (section
-"The 21 MHz oscillation at 8 uA of IBIAS").
+"The 21 MHz oscillation at 8 uA of IBIAS"). With that section's capacitor split the recovery_bias bench reads
+0.0588, 0.0632 and 0.0719 mV at 8, 10 and 12 uA at ss_cold, the worst range code each (clean-clone run of
+commit 56aecd3).
 
 ## The merged pairs view dropped the P side's dummy junctions
 
@@ -1080,11 +1082,11 @@ and of the gmloop bench at the five corners:
   (52.9 before), and 69.2 deg with Cgm 24 pF as well, which was not taken.
 Fix: the last (cells/rref.py, cells/comp_sum.spice, cells/dyn_bias.spice, cells/comp_bias.spice); the rref
 layout follows the new tap lengths. signoff run --only spec of that tree (five corners): trim_err 3.63 % at
-ss_cold_reslow sample 20; review_r5_trimmed_drift 4.999 % at ff_hot_reshigh (5.09 % before), met by a
-hair, so it leaves signoff/pending as well; gm_loop_pm 56.9 deg; review_l2_ring 0.222 mV at ss_cold (0.041
-before: the gm loop still settling 1.5 to 2 us after the full-range step); startup 30.3 us (29.4); every
-other row within 1 % of its figure before or better, and only review_r2_fold_loss and
-review_f8_second_stage, both pending, missed.
+ss_cold_reslow sample 20; review_r5_trimmed_drift 4.999 % at ss_cold_reslow (5.09 % at ff_hot_reshigh
+before), met by a hair, so it leaves signoff/pending as well; gm_loop_pm 56.9 deg; review_l2_ring 0.222 mV
+at ss_cold (0.041 before: the gm loop still settling 1.5 to 2 us after the full-range step); startup
+30.3 us (29.4); every other row within 1 % of its figure before or better, and only review_r2_fold_loss
+and review_f8_second_stage, both pending, missed.
 
 ## The two-core time at 107 minutes
 
@@ -1117,9 +1119,9 @@ OUT at 0.3 V), so its 1/gm in series with XRZN grows from 1.9 to 2.4 kOhm; and t
 ties GN to GP while MNOUT sinks a large current, carries less. In small signal, with a DC current sunk at
 OUT (ss_cold, 200 uA/V, 0.3 V), the follower's closed-loop response peaks 12.5 dB at 100 uA and 8 uA of
 IBIAS against 4.0 dB at 10 uA; with BAB's copies carrying 25 % more it peaks 3.5 dB at 8 uA, with the
-fold sources and their bias copies 25 % larger 13.3 dB. The peak moves with IBIAS rather than going: at 10 uA it reaches 22.5 dB at
-135 uA of sink, beyond the specified load, so the loops' margin at large output currents was thin at any
-IBIAS and the step's path crossed it at 8 uA.
+fold sources and their bias copies 25 % larger 13.3 dB. The peak moves with IBIAS rather than going: at
+10 uA it reaches 22.5 dB at 135 uA of sink, beyond the specified load, so the loops' margin at large output
+currents was thin at any IBIAS and the step's path crossed it at 8 uA.
 Attempts, each first on the step alone at ss_cold (8 uA at 150 and 200 uA/V, 7 uA at 200 uA/V) and on the
 spread bench's 10 mV step at its three slowest points (ff_hot_reshigh at 0.1 and VDD-0.1 V, ss_cold at
 0.3 V), then with signoff sim of the follower, spread, step, recovery and recovery_bias benches at the five
@@ -1127,8 +1129,9 @@ corners:
 - XRZN at l = 5 (2.1 kOhm): 8 uA settles, 7 uA locks (710 mV); review_r12_settling 484 ns at ff_hot_reshigh
   against 450;
 - XRZN at l = 4 (1.7 kOhm): 7 uA settles; review_r12_settling 497 ns at ff_hot_reshigh;
-- XRZP at l = 6 and XRZN at l = 5: 7 uA settles; review_r12_settling 492 ns at ff_hot_reshigh, VDD-0.1 V, where
-  the 10 mV step's slow tail dips to -11.3 uV against -9.6 uV before and so leaves the 10 uV band later;
+- XRZP at l = 6 and XRZN at l = 5: 7 uA settles; review_r12_settling 492 ns at ff_hot_reshigh, VDD-0.1 V,
+  where the 10 mV step's slow tail dips to -11.3 uV against -9.6 uV before and so leaves the 10 uV band
+  later;
 - BAB's copies 25 % larger (XMPFEED1 and XMPFEED2 at w = 10): idd 317.8 uA at tt against 320, review_r10_ugf
   spread 7.98 % at ff_hot, and 7.6 mV at 8 uA and 200 uA/V (window 1.5 to 2 us after the edge);
 - the fold sources 20 % larger: review_r12_settling 1212 ns at ff_hot_reshigh (its step at 8 uA not run);
@@ -1141,5 +1144,7 @@ corners:
   6.66 % (7.86), review_r8_slew_up 0.66 V/us at ss_cold (0.73), review_l2_ring 0.041 mV.
 Fix: Cc split 1.6 pF to DN1 and 4.8 pF to DP1 (cells/output.spice), 6.4 pF in all as before; XRZP and XRZN
 unchanged. The recovery_bias bench runs the step at 8, 10 and 12 uA and every range code at ss_cold in CI
-(row review_l2_ring_ibias) and at all five corners with make recovery-corners: 0.018 to 0.050 mV worst over the nine steps a corner,
-0.0503 mV at ss_cold, 12 uA, 200 uA/V (make recovery-corners on the tree of this fix).
+(row review_l2_ring_ibias) and at all five corners with make recovery-corners: 0.018 to 0.050 mV worst over the nine steps a corner on
+the tree of this fix; on that of commit 56aecd3, after the trim's change (section "The trim's range after
+the samples were redrawn"), 0.016 to 0.072 mV, and at ss_cold 0.0588, 0.0632 and 0.0719 mV at 8, 10 and
+12 uA, the worst range code each.
