@@ -19,7 +19,7 @@ XMNOUT OUT GATEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=0.75 nf=18 ad=20.9 
 * 3.8: 7.2 %; 2.2 and 4.2: 76.6 to 70.5 deg, 6.6 %. The slow doublet once seen with such a split (842 ns
 * at tt, VDD-0.3 V) was the tails' share, gone with the pair-current returns (262 ns there now).
 * 2.2 and 4.2 let a full-range step lock OUT at 21 MHz with IBIAS at 8 uA (ss_cold); 1.6 and 4.8 settle
-* it down to 6 uA, with pm 59.2 deg at ff_hot (58.4 before) and review_r12_settling 416 ns (421).
+* it down to 6 uA, with pm 59.4 deg at ff_hot (58.4 before) and review_r12_settling 413 ns (421).
 * Series resistors (body 325 Ohm a square, heads 0.6 k): a left-half-plane zero, 11 deg more margin at
 * tt, VDD/2, than with none; 5 kOhm raised the closed loop above -3 dB again near 20 MHz, 4.2 kOhm left
 * the bandwidth spread at 8.0 % (tt) and slowed settling.

@@ -170,9 +170,9 @@ signoff/pending with their causes and attempts in the design failures document:
 
 <!-- end results-review -->
 
-That run took 31 min 8 s on 8 cores and ended SIGNOFF OPEN for bulrail, on the pending rows alone, and
+That run took 17 min 46 s on 8 cores and ended SIGNOFF OPEN for bulrail, on the pending rows alone, and
 SIGNOFF PASS for pairs, comparator and rref. Pinned to two cores (`taskset -c 0,1 bash .ci/run`), a clean clone
-of the same commit took 107 min 27 s with the same verdicts and every figure the same, over the 60 minutes
+of the same commit took 74 min 47 s with the same verdicts and every figure the same, over the 60 minutes
 that CI allows on two cores (ci_time in signoff/pending).
 
 The [datasheet](doc/datasheet.md) gives every row's minimum, typical and maximum figure over the five corners

@@ -1102,7 +1102,9 @@ What was tried for the offset bench, whose runs spend about 2 s reading the netl
 3 s in the gmin-stepped operating point (some 1000 Newton iterations): gmin factors of 3 and 4 in place of
 2 (the same offsets within 1e-7 mV over all 630 runs with 4) took more Newton iterations on five of six
 samples counted.
-Not mended: ci_time stands in signoff/pending.
+Not mended: ci_time stands in signoff/pending. The clean-clone runs of commit 56aecd3, a later session on
+this machine, took 74 min 47 s pinned to two cores (spec check 3986 s, faults 263 s) and 17 min 46 s on 8
+cores (spec check 882 s, faults 115 s), with the same figures; still over both limits.
 
 ## The 21 MHz oscillation at 8 uA of IBIAS
 
