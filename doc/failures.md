@@ -1106,6 +1106,16 @@ Not mended: ci_time stands in signoff/pending. The clean-clone runs of commit 56
 this machine, took 74 min 47 s pinned to two cores (spec check 3986 s, faults 263 s) and 17 min 46 s on 8
 cores (spec check 882 s, faults 115 s), with the same figures; still over both limits.
 
+## The recovery_bias bench first read a slew's tail as a ring
+
+Seen in make recovery-corners on the tree of commit b891977 and on the capacitor-split copy alike: 4.5 mV at
+ff_hot_reshigh, 100 uA/V, 8 uA, against 5, where every other step read under 1.4 mV.
+Cause: the window, 1.5 to 2 us after the edge as in the recovery bench, fell on the end of the slowest slew;
+OUT reached 0.3 V about 1.3 us after the edge and was still 4.6 mV short of its final value at 1.5 us, with no
+ring (OUT read by hand from the deck's waveform).
+Fix: the window at 2 to 2.5 us after the edge (benches/recovery_bias.sp); the step at 8 uA on the unmended
+circuit still read 835 mV there.
+
 ## The 21 MHz oscillation at 8 uA of IBIAS
 
 Seen at ss_cold with IBIAS at 8 uA, the low end of its documented range: the recovery bench's follower and
